@@ -1,0 +1,97 @@
+* mac: MAC 0 to 7, a cycle with all sixteen rows active, MAC 0 to 7 again
+
+.include ../ip/ctrl.sp
+.include ../ip/wldrv.sp
+.include ../ip/bitcell.sp
+.include ../ip/nbl.sp
+.include ../ip/precharge.sp
+.include ../ip/column.sp
+.include ../ip/mux.sp
+.include ../ip/trimdac.sp
+.include ../ip/comparator.sp
+.include ../ip/encoder.sp
+.include ../ip/flash.sp
+.include ../ip/replica.sp
+.include ../ip/buffer.sp
+.include ../ip/ladder.sp
+.include host.sp
+.include slice.sp
+
+VDD VDD 0 {vdd}
+
+* host: 50 MHz clock rising at 5 ns + 20 ns n, enabled from the start, no writes, TRIM at 100b
+VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+XDCLK clk_host CLK VDD 0 hostdrv
+VEN en_host 0 {vdd}
+XDEN en_host EN VDD 0 hostdrv
+VWE we_host 0 0
+XDWE we_host WE VDD 0 hostdrv
+VWD wd_host 0 {vdd}
+XDWD wd_host WDATA0 VDD 0 hostdrv
+VWROW3 wrow3_host 0 0
+XDWROW3 wrow3_host WROW3 VDD 0 hostdrv
+VWROWX wrowx_host 0 0
+XDWROWX wrowx_host WROWX VDD 0 hostdrv
+VTRIM0 trim0_host 0 0
+VTRIM1 trim1_host 0 0
+VTRIM2 trim2_host 0 {vdd}
+XDTRIM0 trim0_host TRIM0 VDD 0 hostdrv
+XDTRIM1 trim1_host TRIM1 VDD 0 hostdrv
+XDTRIM2 trim2_host TRIM2 VDD 0 hostdrv
+
+* rows: cycles 8 to 15 give MAC 0 to 7, cycle 16 all rows, cycles 17 to 24 MAC 0 to 7
+VACT0 act0_host 0 pwl(0 0 182n 0 182.05n {vdd} 342n {vdd} 342.05n 0 362n 0 362.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT0 act0_host ACT0 VDD 0 hostdrv
+VACT1 act1_host 0 pwl(0 0 202n 0 202.05n {vdd} 342n {vdd} 342.05n 0 382n 0 382.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT1 act1_host ACT1 VDD 0 hostdrv
+VACT2 act2_host 0 pwl(0 0 222n 0 222.05n {vdd} 342n {vdd} 342.05n 0 402n 0 402.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT2 act2_host ACT2 VDD 0 hostdrv
+VACT3 act3_host 0 pwl(0 0 242n 0 242.05n {vdd} 342n {vdd} 342.05n 0 422n 0 422.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT3 act3_host ACT3 VDD 0 hostdrv
+VACT4 act4_host 0 pwl(0 0 262n 0 262.05n {vdd} 342n {vdd} 342.05n 0 442n 0 442.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT4 act4_host ACT4 VDD 0 hostdrv
+VACT5 act5_host 0 pwl(0 0 282n 0 282.05n {vdd} 342n {vdd} 342.05n 0 462n 0 462.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT5 act5_host ACT5 VDD 0 hostdrv
+VACT6 act6_host 0 pwl(0 0 302n 0 302.05n {vdd} 342n {vdd} 342.05n 0 482n 0 482.05n {vdd} 502n {vdd} 502.05n 0)
+XDACT6 act6_host ACT6 VDD 0 hostdrv
+VACT7 act7_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT7 act7_host ACT7 VDD 0 hostdrv
+VACT8 act8_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT8 act8_host ACT8 VDD 0 hostdrv
+VACT9 act9_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT9 act9_host ACT9 VDD 0 hostdrv
+VACT10 act10_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT10 act10_host ACT10 VDD 0 hostdrv
+VACT11 act11_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT11 act11_host ACT11 VDD 0 hostdrv
+VACT12 act12_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT12 act12_host ACT12 VDD 0 hostdrv
+VACT13 act13_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT13 act13_host ACT13 VDD 0 hostdrv
+VACT14 act14_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT14 act14_host ACT14 VDD 0 hostdrv
+VACT15 act15_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+XDACT15 act15_host ACT15 VDD 0 hostdrv
+
+.save v(clk) v(stb) v(va) v(qa0) v(qa1) v(qa2) v(tap3)
+
+.control
+tran 50p 505n
+wrdata mac.txt v(clk) v(stb) v(va) v(qa0) v(qa1) v(qa2)
+
+* kick during the strobe of MAC 3, first pass
+let tfrom = 225n
+meas tran tstrobe when v(stb)={vdd/2} rise=1 from=$&tfrom
+let tbefore = tstrobe - 0.1n
+let tafter = tstrobe + 2n
+meas tran in_before find v(va) at=$&tbefore
+meas tran in_high max v(va) from=$&tstrobe to=$&tafter
+meas tran in_low min v(va) from=$&tstrobe to=$&tafter
+meas tran tap_before find v(tap3) at=$&tbefore
+meas tran tap_high max v(tap3) from=$&tstrobe to=$&tafter
+meas tran tap_low min v(tap3) from=$&tstrobe to=$&tafter
+let kick_input_mv = 1000 * max(abs(in_high - in_before), abs(in_low - in_before))
+let kick_tap_mv = 1000 * max(abs(tap_high - tap_before), abs(tap_low - tap_before))
+print kick_input_mv kick_tap_mv
+.endc
+.end

@@ -1,0 +1,1 @@
+"""FINMAC measurement, trim search and model code."""

@@ -1,0 +1,65 @@
+"""The host side of the trim and whole benches: an ngspice run stepped cycle by cycle.
+
+Every input pin of the circuit is a DC source behind a host driver in the deck, altered while the transient is
+stopped 3 ns before a CLK rise, so each cycle's inputs are in place from then until the next stop. Codes are read
+at that same stop, 18 ns after the previous CLK rise, where they are valid.
+"""
+import os
+from pathlib import Path
+
+from finmac.session import Session
+
+PERIOD_NS = 20.0
+FIRST_RISE_NS = 5.0
+SETUP_NS = 3.0
+
+
+def environment():
+    """The corner's files and values, as signoff hands them to a command bench."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": os.environ["SIGNOFF_DIR"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"error: {missing.args[0]} is not set; run this bench through signoff") from None
+
+
+class Host:
+    def __init__(self, body, cycles, env, name):
+        self.vdd = env["vdd"]
+        self.cycle = 0
+        root = Path.cwd()
+        deck = Path(env["folder"]) / f"{name}.sp"
+        deck.write_text(f"* {name} bench, stepped by the host\n.include {env['header']}\n.include {env['netlist']}\n"
+                        + body.replace("$ROOT", str(root)) + "\n.end\n")
+        self.session = Session(deck.name, env["folder"])
+        self.stop_ns = FIRST_RISE_NS + PERIOD_NS * (cycles + 1)
+        self.session.start("50p", f"{self.stop_ns}n", f"{self.setup_time(0)}n")
+
+    def setup_time(self, cycle):
+        return FIRST_RISE_NS + PERIOD_NS * cycle - SETUP_NS
+
+    def rise_time(self, cycle):
+        return FIRST_RISE_NS + PERIOD_NS * cycle
+
+    def pins(self, **levels):
+        """Set input pins for the coming cycle: name=0 or 1."""
+        for name, level in levels.items():
+            self.session.alter(f"v{name.lower()}", self.vdd if level else 0)
+
+    def step(self):
+        """Run the coming cycle, up to the setup time of the one after it."""
+        self.cycle += 1
+        if self.setup_time(self.cycle) >= self.stop_ns:
+            raise RuntimeError(f"the bench planned {self.stop_ns} ns and ran out of cycles")
+        self.session.resume(f"{self.setup_time(self.cycle)}n")
+
+    def code(self, bits):
+        values = self.session.last(*(f"v({bit})" for bit in bits))
+        return sum(int(value > self.vdd / 2) << index for index, value in enumerate(values))
+
+    def close(self):
+        self.session.close()

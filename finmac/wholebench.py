@@ -1,0 +1,106 @@
+"""The whole bench: wake-up with writes, MAC cycles on both converters, the trim search, and the pattern read back.
+
+Column c (0 to 7) holds c ones in rows 0 to 6 and column 8 + c holds 7 - c, so with rows 0 to 6 active converter A
+reads MAC CSEL and converter B reads 7 - CSEL. The CSEL order 0, 7, 1, 2, 3 sends every MAC value through both
+converters and toggles every select bit.
+"""
+import sys
+from pathlib import Path
+
+from finmac import trim
+from finmac.host import Host, environment
+from finmac.session import SimulationError
+
+ROWS = 16
+WRITTEN_ROWS = 7
+SELECTS = (0, 7, 1, 2, 3)
+PD_LOW_CYCLE = 2
+FIRST_ACTIVE = PD_LOW_CYCLE + 2
+QA = ("qa0", "qa1", "qa2")
+QB = ("qb0", "qb1", "qb2")
+
+
+def ones(column):
+    return column if column < 8 else 15 - column
+
+
+def pattern_bit(column, row):
+    return int(row < ones(column))
+
+
+def idle_pins():
+    pins = {f"act{row}": 0 for row in range(ROWS)} | {f"wrow{row}": 0 for row in range(ROWS)}
+    return pins | {f"wdata{column}": 0 for column in range(ROWS)} | {"we": 0}
+
+
+def main():
+    env = environment()
+    cycles = FIRST_ACTIVE + WRITTEN_ROWS + 2 * len(SELECTS) + trim.BUDGET + 2
+    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole")
+    mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
+
+    def mac_cycle(select, code):
+        host.pins(**mac_rows, **{f"csel{bit}": select >> bit & 1 for bit in range(3)},
+                  **{f"trim{bit}": code >> bit & 1 for bit in range(3)})
+        host.step()
+        return host.code(QA), host.code(QB)
+
+    def convert(code, macs):
+        return [mac_cycle(mac, code)[0] for mac in macs]
+
+    try:
+        # power-down, then PD falls; writes are taken from the third CLK rise after it
+        host.pins(pd=1)
+        for _ in range(PD_LOW_CYCLE):
+            host.step()
+        host.pins(pd=0)
+        while host.cycle < FIRST_ACTIVE:
+            host.step()
+        for row in range(WRITTEN_ROWS):
+            host.pins(**idle_pins(), we=1, **{f"wrow{row}": 1},
+                      **{f"wdata{column}": pattern_bit(column, row) for column in range(ROWS)})
+            host.step()
+        host.pins(**idle_pins())
+        before = [mac_cycle(select, trim.CENTRE) for select in SELECTS]
+        result = trim.search(convert)
+        first = host.cycle
+        after = [mac_cycle(select, result.code) for select in SELECTS]
+        host.session.command(f"meas tran idd avg i(vdd) from={host.setup_time(first)}n "
+                                       f"to={host.setup_time(first + len(SELECTS))}n")
+        idd = host.session.last("idd")[0]
+        stored = host.session.last(*(f"v(xtop.xarray.xc{column}.xcell{row}.q)"
+                                     for column in range(ROWS) for row in range(WRITTEN_ROWS)))
+        ready = host.session.last("v(ready)")[0]
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        host.close()
+
+    expected = [(select, 7 - select) for select in SELECTS]
+
+    def wrong(codes):
+        return sum((a != want_a) + (b != want_b) for (want_a, want_b), (a, b) in zip(expected, codes))
+
+    for label, codes in (("before trim", before), (f"after trim (TRIM {result.code})", after)):
+        print(f"codes {label}: " + "  ".join(f"A{a}/B{b}" for a, b in codes))
+    by_mac = {}
+    for (select, _), (a, b) in zip(expected, after):
+        by_mac[select], by_mac[7 - select] = a, b
+    print("MAC 0-7 read " + " ".join(str(by_mac[mac]) for mac in range(8)))
+    code_errors = wrong(after)
+    bits = [int(value > env["vdd"] / 2) for value in stored]
+    want = [pattern_bit(column, row) for column in range(ROWS) for row in range(WRITTEN_ROWS)]
+    bit_errors = sum(bit != wanted for bit, wanted in zip(bits, want))
+    print(f"trim_code = {result.code}")
+    print(f"errors_before = {wrong(before)}")
+    print(f"code_errors = {code_errors}")
+    print(f"bit_errors = {bit_errors}")
+    print(f"ready = {int(ready > env['vdd'] / 2)}")
+    print(f"errors = {code_errors + bit_errors}")
+    print(f"active_uw = {-idd * env['vdd'] * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+* bitcell
+.subckt bitcell WWL RWL WBL WBLB RBL VDD VSS
+
+* storage latch
+* minimum pull-up, so the access device wins a write by a wide margin
+XMPU q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, weak for writes
+XMPUB qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, weak for writes
+XMPD q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ hold margin, no read through WBL
+XMPDB qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ hold margin, no read through WBL
+
+* write access
+XMAX WBL WWL q VSS sg13_lv_nmos w=0.3u l=0.13u $ twice the pull-up drive
+XMAXB WBLB WWL qb VSS sg13_lv_nmos w=0.3u l=0.13u $ twice the pull-up drive
+
+* read stack
+XMRA RBL RWL read VSS sg13_lv_nmos w=0.3u l=0.13u $ fast switch, RBL side
+XMRD read q VSS VSS sg13_lv_nmos w=0.4u l=3u $ long device for 3 % current matching
+
+.ends bitcell

@@ -1,0 +1,48 @@
+* buffer
+.subckt buffer VIN VOUT EN VBN VDD VSS
+
+* enable inverter
+XMI1 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMI2 ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* bias reference
+XMB1 REF ENB VDD VDD sg13_lv_pmos w=2u l=0.13u $ switch, drop under 5 mV
+XRB1 REF RB1 VSS rppd w=0.5u l=22.6u b=0 $ four segments of 11.6 kohm
+XRB2 RB1 RB2 VSS rppd w=0.5u l=22.6u b=0
+XRB3 RB2 RB3 VSS rppd w=0.5u l=22.6u b=0
+XRB4 RB3 VBN VSS rppd w=0.5u l=22.6u b=0
+* Four preamp tail units at 4 uA each, so VBN charges its 14 gates quickly.
+XMB2 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=4 $ fingers equal a preamp tail
+XMB3 VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ VBN clamp in power-down
+
+* pmos source and cascode bias
+XMB4 VBP VBN VSS VSS sg13_lv_nmos w=1u l=2u $ one unit, 4 uA
+XMB5 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u $ half a fold source
+XMB6 VBC VBN VSS VSS sg13_lv_nmos w=1u l=2u $ one unit, 4 uA
+XMB7 VBC VBC VDD VDD sg13_lv_pmos w=1u l=2u $ about 0.27 V more than a cascode
+
+* input pair
+XMT TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=2 $ two units, 8 uA
+XM1 F1 VOUT TAIL VSS sg13_lv_nmos w=20u l=1.5u ng=4 $ 30 um2 for offset
+XM2 F2 VIN TAIL VSS sg13_lv_nmos w=20u l=1.5u ng=4
+
+* folded cascode
+XMP1 F1 VBP VDD VDD sg13_lv_pmos w=8u l=2u $ 8 uA, long for offset
+XMP2 F2 VBP VDD VDD sg13_lv_pmos w=8u l=2u
+XMC1 D1 VBC F1 VDD sg13_lv_pmos w=4u l=0.5u $ 4 uA
+XMC2 D2 VBC F2 VDD sg13_lv_pmos w=4u l=0.5u
+* The mirror and the output device share a gate voltage over corners, so the
+* first stage needs no swing to carry the ladder current.
+XM7 D1 D1 VSS VSS sg13_lv_nmos w=2u l=8u $ low gm for offset
+XM8 D2 D1 VSS VSS sg13_lv_nmos w=2u l=8u
+XMK D2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ output gate clamp
+
+* output stage
+* Sinks the ladder current, about 60 uA, so the ladder is its load.
+XMO VOUT D2 VSS VSS sg13_lv_nmos w=5u l=1u $ Vgs of the mirror at 60 uA
+
+* Miller compensation
+XRZ D2 CZ VSS rppd w=0.5u l=8u b=0 $ nulling resistor, about 4 kohm
+XCC CZ VOUT cap_cmim w=28u l=28u $ 1.2 pF
+
+.ends buffer

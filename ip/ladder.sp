@@ -1,0 +1,28 @@
+* ladder
+.subckt ladder ENB VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD VSS
+
+* top switch
+* wide, so its on-resistance (25 ohm at tt) moves little over corners
+XMS TOP ENB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 $ 16 fingers of 5u
+
+* segments
+* The first segment is 0.2u short, so it plus the switch equals one segment at tt.
+XR1 TOP TAP1 VSS rppd w=2u l=9.8u b=0 $ 1.30 kohm, wide for matching
+XR2 TAP1 TAP2 VSS rppd w=2u l=10u b=0 $ 1.33 kohm
+XR3 TAP2 TAP3 VSS rppd w=2u l=10u b=0
+XR4 TAP3 TAP4 VSS rppd w=2u l=10u b=0
+XR5 TAP4 TAP5 VSS rppd w=2u l=10u b=0
+XR6 TAP5 TAP6 VSS rppd w=2u l=10u b=0
+XR7 TAP6 VBOT VSS rppd w=2u l=10u b=0
+
+* tap decoupling
+* 1 pF a tap holds the comparator kick and keeps the slowest mode near 7 ns
+XC1 TAP1 VSS cap_cmim w=25.8u l=25.8u $ 1.0 pF
+XC2 TAP2 VSS cap_cmim w=25.8u l=25.8u
+XC3 TAP3 VSS cap_cmim w=25.8u l=25.8u
+XC4 TAP4 VSS cap_cmim w=25.8u l=25.8u
+XC5 TAP5 VSS cap_cmim w=25.8u l=25.8u
+XC6 TAP6 VSS cap_cmim w=25.8u l=25.8u
+XC7 VBOT VSS cap_cmim w=25.8u l=25.8u $ also the buffer's load
+
+.ends ladder

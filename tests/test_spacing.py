@@ -1,0 +1,113 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from finmac import spacing
+from finmac.waves import WaveError, crossings, read_wrdata, value_at
+
+CASES = Path(__file__).parent / "cases"
+SWEEP = "0,1,2,3,4,5,6,7"
+
+
+def run(name, schedule=SWEEP, vdd=1.2):
+    waves = read_wrdata(CASES / name, spacing.SIGNALS)
+    return spacing.judge(spacing.read_cycles(waves, spacing.parse_schedule(schedule), vdd))
+
+
+def test_known_levels_smallest_step_last():
+    errors, smallest, settle, steps = run("mac_smallest_last.txt")
+    assert errors == 0
+    assert smallest == pytest.approx(0.058, abs=0.2e-3)
+    assert steps[0] == pytest.approx(0.070, abs=0.2e-3)
+    assert settle == pytest.approx(11.45e-9, abs=0.1e-9)
+
+
+def test_known_levels_smallest_step_first():
+    errors, smallest, settle, steps = run("mac_smallest_first.txt")
+    assert errors == 0
+    assert smallest == pytest.approx(0.058, abs=0.2e-3)
+    assert steps[0] == pytest.approx(0.058, abs=0.2e-3)
+    assert settle == pytest.approx(13.2e-9, abs=0.1e-9)
+
+
+def test_level_is_taken_at_the_strobe_rise():
+    # the input returns to VDD at the next cycle's precharge, so a level read at the STB fall would be VDD
+    waves = read_wrdata(CASES / "mac_smallest_last.txt", spacing.SIGNALS)
+    cycles = spacing.read_cycles(waves, spacing.parse_schedule(SWEEP), 1.2)
+    assert cycles[7][1] == pytest.approx(1.2 - 0.035 - 0.448, abs=1e-3)
+
+
+def test_swapped_code_bits_are_errors():
+    errors, _, _, _ = run("mac_swapped_bits.txt")
+    assert errors == 2
+
+
+def test_unjudged_cycles_are_skipped_and_runs_split():
+    errors, smallest, _, steps = run("mac_smallest_last.txt", "-,1,2,3,-,5,6,7")
+    assert errors == 0
+    assert len(steps) == 4
+    assert smallest == pytest.approx(0.058, abs=0.2e-3)
+
+
+def test_overflow_step_expects_code_seven():
+    errors, _, _, _ = run("mac_smallest_last.txt", "0,1,2,3,4,5,6,x")
+    assert errors == 0
+    errors, _, _, _ = run("mac_smallest_last.txt", "0,1,2,3,4,5,x,7")
+    assert errors == 1
+
+
+def test_schedule_longer_than_record_fails():
+    with pytest.raises(WaveError, match="CLK rises"):
+        run("mac_smallest_last.txt", ",".join(["0"] * 12))
+
+
+def test_bad_schedule_step_fails():
+    with pytest.raises(WaveError, match="schedule step"):
+        spacing.parse_schedule("0,1,9")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError, match="no such"):
+        read_wrdata(tmp_path / "none.txt", spacing.SIGNALS)
+
+
+def test_garbled_file_fails(tmp_path):
+    text = (CASES / "mac_smallest_last.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(text))
+    with pytest.raises(WaveError, match="not a row of numbers"):
+        read_wrdata(path, spacing.SIGNALS)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 0 0 1\n1e-9 1 1e-9 0\n")
+    with pytest.raises(WaveError, match="columns"):
+        read_wrdata(path, spacing.SIGNALS)
+
+
+def test_main_prints_figures_and_fails_on_missing_input(capsys, tmp_path):
+    assert spacing.main([str(CASES / "mac_smallest_last.txt"), "--schedule", SWEEP, "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "min_spacing_mv = 58.00" in out
+    assert "errors = 0" in out
+    assert spacing.main([str(tmp_path / "none.txt"), "--schedule", SWEEP, "--vdd", "1.2"]) == 1
+    assert "min_spacing_mv" not in capsys.readouterr().out
+
+
+def test_crossings_rise_and_fall():
+    time = [0, 1, 2, 3, 4]
+    value = [0, 1, 0, 1, 0]
+    assert list(crossings(time, value, 0.5, "rise")) == [0.5, 2.5]
+    assert list(crossings(time, value, 0.5, "fall")) == [1.5, 3.5]
+    with pytest.raises(WaveError):
+        crossings(time, value, 0.5, "up")
+    with pytest.raises(WaveError):
+        crossings(time, [0, 1, math.nan, 1, 0], 0.5, "rise")
+
+
+def test_value_outside_record_fails():
+    with pytest.raises(WaveError, match="outside"):
+        value_at([0, 1], [0, 1], 2)
