@@ -1,0 +1,40 @@
+# FINMAC: builds, benches and tests. Every bench goes through signoff, which supplies the models and corners.
+CONFIG := signoff/finmac.toml
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+AT := $(strip $(if $(VDD),vdd=$(VDD))$(if $(and $(VDD),$(TEMP)),$(comma))$(if $(TEMP),temp=$(TEMP)))
+comma := ,
+AT_FLAG := $(if $(AT),--at $(AT))
+
+.PHONY: all rtl typ mc trim wake test signoff clean
+
+all: rtl
+
+rtl: build/rtl/seq.vvp
+
+build/rtl/seq.vvp: rtl/seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+typ: rtl
+	signoff sim $(CONFIG) whole --corner tt --samples 0 $(AT_FLAG)
+
+mc: rtl
+	signoff sim $(CONFIG) write --corner $(CORNER) --samples 20 $(AT_FLAG)
+	signoff sim $(CONFIG) comparator --corner $(CORNER) --samples 20 $(AT_FLAG)
+
+trim: rtl
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 $(AT_FLAG)
+
+wake: rtl
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 $(AT_FLAG)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
