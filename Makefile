@@ -7,7 +7,7 @@ AT := $(strip $(if $(VDD),vdd=$(VDD))$(if $(and $(VDD),$(TEMP)),$(comma))$(if $(
 comma := ,
 AT_FLAG := $(if $(AT),--at $(AT))
 
-.PHONY: all rtl typ mc trim wake test signoff clean
+.PHONY: all rtl typ mc trim wake test signoff check clean
 
 all: rtl
 
@@ -38,3 +38,5 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+check: test signoff

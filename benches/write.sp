@@ -16,6 +16,7 @@ XMN2 OUT mid VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drives a line across 16 colum
 .ends phase
 
 * write phases, 20 ns cycle
+* The wordline gets 2 ns here, the shortest pulse ctrl may give, not the nominal 2.5 ns.
 Vwen wen_in 0 pulse(0 {vdd} 0.275n 50p 50p 3.45n 20n)
 Vwpl wpl_in 0 pulse(0 {vdd} 0.475n 50p 50p 1.95n 20n)
 Vngnd ngnd_in 0 pulse({vdd} 0 1.475n 50p 50p 1.75n 20n)

@@ -3,8 +3,8 @@
 
 * storage latch
 * minimum pull-up, so the access device wins a write by a wide margin
-XMPU q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, weak for writes
-XMPUB qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, weak for writes
+XMPU q qb VDD VDD sg13_lv_pmos w=0.15u l=0.18u $ narrow and long, weak for writes and low leakage
+XMPUB qb q VDD VDD sg13_lv_pmos w=0.15u l=0.18u $ narrow and long, weak for writes and low leakage
 XMPD q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ hold margin, no read through WBL
 XMPDB qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ hold margin, no read through WBL
 

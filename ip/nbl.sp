@@ -2,7 +2,7 @@
 .subckt nbl D WEN NGND BST WBL WBLB VDD VSS
 
 * data gating
-XMDP db D VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, light load
+XMDP db D VDD VDD sg13_lv_pmos w=0.3u l=0.18u $ long for low idle leakage
 XMDN db D VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ logic, light load
 XMAP1 setb WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, light load
 XMAP2 setb D VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, light load
@@ -12,9 +12,9 @@ XMBP1 clrb WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, light load
 XMBP2 clrb db VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, light load
 XMBN1 clrb WEN clra VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked pair, light load
 XMBN2 clra db VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked pair, light load
-XMSP set setb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives one pull-down gate
+XMSP set setb VDD VDD sg13_lv_pmos w=0.4u l=0.18u $ one pull-down gate, long for low idle leakage
 XMSN set setb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one pull-down gate
-XMCP clear clrb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives one pull-down gate
+XMCP clear clrb VDD VDD sg13_lv_pmos w=0.4u l=0.18u $ one pull-down gate, long for low idle leakage
 XMCN clear clrb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one pull-down gate
 
 * bitline precharge
@@ -35,11 +35,11 @@ XMGND neg NGND VSS VSS sg13_lv_nmos w=1u l=0.13u $ grounds NEG, small for low le
 * boost
 * The boost edge is buffered here. Once the cell has flipped it bleeds the bitline with a time
 * constant near 0.15 ns, so the undershoot follows the edge rate, not only the capacitor ratio.
-XMBIP bstb BST VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ first stage of the local buffer
+XMBIP bstb BST VDD VDD sg13_lv_pmos w=0.8u l=0.18u $ first stage, long for low idle leakage
 XMBIN bstb BST VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage of the local buffer
-XMBOP boost bstb VDD VDD sg13_lv_pmos w=2u l=0.13u $ edge near 20 ps into the capacitor
-XMBON boost bstb VSS VSS sg13_lv_nmos w=1u l=0.13u $ edge near 20 ps into the capacitor
+XMBOP boost bstb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ rises with NEG grounded, no speed needed
+XMBON boost bstb VSS VSS sg13_lv_nmos w=1u l=0.13u $ falling edge near 20 ps into the capacitor
 * top plate on NEG, so the bottom-plate parasitic loads the buffer instead
-XCB neg boost cap_cmim w=1.8u l=1.8u $ about 0.15 of the NEG and bitline total
+XCB neg boost cap_cmim w=1.8u l=1.8u $ 5 fF, 0.2 of the NEG and bitline total before the cell bleeds it
 
 .ends nbl

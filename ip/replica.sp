@@ -4,8 +4,8 @@
 .subckt rblload NODE PREB VBN VDD VSS
 
 * idle cells
-* Nine, not sixteen: with the seven replica stacks the node carries the sixteen
-* access drains of a column at level 7.
+* Eight, not sixteen: with the seven replica stacks and the sample switch the
+* node carries the sixteen access drains of a column at level 7.
 XA1 NODE VSS IDLE1 VSS sg13_lv_nmos w=0.3u l=0.13u $ bitcell access device
 XR1 IDLE1 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ bitcell read device
 XA2 NODE VSS IDLE2 VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -22,8 +22,6 @@ XA7 NODE VSS IDLE7 VSS sg13_lv_nmos w=0.3u l=0.13u
 XR7 IDLE7 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u
 XA8 NODE VSS IDLE8 VSS sg13_lv_nmos w=0.3u l=0.13u
 XR8 IDLE8 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u
-XA9 NODE VSS IDLE9 VSS sg13_lv_nmos w=0.3u l=0.13u
-XR9 IDLE9 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u
 
 * bitline precharge and wire
 XPRE PREB NODE VDD precharge
@@ -47,12 +45,13 @@ XP6 MID CONV VBN P6 N6 VDD VSS preamp
 XP7 MID CONV VBN P7 N7 VDD VSS preamp
 
 * mid-ladder voltage
-* The preamp copies swing from INN-on to INN-off as the node falls, as the
-* real ones do against their taps, when INP sits about 3.5 steps below VDD.
-XRM1 VDD RM1 VSS rppd w=0.5u l=31u b=0 $ four segments, 65 kohm at 4 uA
-XRM2 RM1 RM2 VSS rppd w=0.5u l=31u b=0
-XRM3 RM2 RM3 VSS rppd w=0.5u l=31u b=0
-XRM4 RM3 MID VSS rppd w=0.5u l=31u b=0
+* The copies' gate charge depends on INP, so INP sits where seven copies draw
+* the charge of a flash at level 7: about five steps below VDD at tt. The drop
+* scales with VDD - VBN, which keeps the match within about 1 % over corners.
+XRM1 VDD RM1 VSS rppd w=0.5u l=43u b=0 $ four segments, 90 kohm at 4 uA
+XRM2 RM1 RM2 VSS rppd w=0.5u l=43u b=0
+XRM3 RM2 RM3 VSS rppd w=0.5u l=43u b=0
+XRM4 RM3 MID VSS rppd w=0.5u l=43u b=0
 XMM MID VBN VSS VSS sg13_lv_nmos w=1u l=2u $ one preamp tail unit, off in power-down
 XCM MID VSS cap_cmim w=14u l=14u $ 0.3 pF against the preamp kick
 

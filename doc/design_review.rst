@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work against the requirements alone. Each fault found is listed below with its
+severity, the fix carried into the design, and the bench or run that covers it. A bench marked *pending* exists or is
+planned but does not yet give a figure of the finished circuit, and the row stays in signoff/pending until it does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1: at ss and sf a 60 mV mean step with a 0.8 last-to-first ratio gives a smallest step under 50 mV, and a
+       fixed timing capacitor does not see extracted RBL capacitance
+     - high
+     - the smallest step is budgeted (58 mV on the schematic), and WIN ends on a timing bitline in ctrl that carries a
+       copy of the selected RBL load (rblload)
+     - mac bench, min_spacing_mv at five corners (pending: converter blocks)
+   * - DR-2: seven StrongARM inputs kick the floating converter input by about 0.2 V at the strobe
+     - high
+     - a static preamplifier ahead of each StrongARM latch
+     - mac bench kick_input_mv and kick_tap_mv; comparator bench kick_mv (pending)
+   * - DR-3: NEG grounded until BST falls gives about -60 mV of undershoot
+     - high
+     - ctrl drives a separate NGND phase, and BST is NGND delayed by an RC stage of about 0.2 ns
+     - nbl bench undershoot_mv at five corners
+   * - DR-4: CSEL 0 to 3 leaves half of each converter's comparators unexercised
+     - medium
+     - the whole bench runs CSEL 0, 7, 1, 2, 3
+     - whole bench codes at five corners (pending), planted fault on flash B (not written)
+   * - DR-5: span errors (buffer offset, pedestal, load mismatch, bow) survive the common trim
+     - high
+     - buffer offset budget, dummy on the sample switch, the replica load built from the column path's own cells
+     - trim bench errors_before and errors_after (pending); model rows (not built)
+   * - DR-6: EN rose only on a PD falling edge, so a reset with PD low never raised READY
+     - high
+     - EN follows the synchronised PD level after reset, and the READY counter restarts at every rise of EN
+     - wake bench (RST_N pulsed with PD low, pending); logic bench (not built)
+   * - DR-7: PD during a write cut the wordline short
+     - medium
+     - PD is taken at a CLK rise and ctrl registers EN at the cycle start, so an open write always completes
+     - wake bench data_errors with PD raised 1.8 ns into a write (pending)
+   * - DR-8: a column of ones with sixteen rows active leaves 11 mV on the next MAC
+     - medium
+     - RBL and converter-input precharge sized for a 250 fF node from 0 V within PRE at fs
+     - mac bench, cycle with all rows active followed by MAC 0 to 7 (pending)
+   * - DR-9: a 5 ps step cap puts CI near two hours
+     - high
+     - every bench uses a TSTEP of 50 ps and leaves the step to the simulator
+     - CI wall time and per-bench times printed by .ci/run
+   * - DR-10: tap capacitors sized for the full kick make the slowest tap mode 36 ns
+     - medium
+     - with preamplifiers the kick is small, so the tap capacitors are sized for a 15 ns slowest mode
+     - wake bench settle_ns at five corners (pending)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - W-1: the wake bench started with the hold capacitor charged, and the settling budget left out the
+       synchroniser and a discharged CH
+     - high
+     - ctrl holds SMP and PRE on while EN is low, so CH starts at VDD after any power-down; CH is sized near half
+       the replica load so that charge sharing settles in about four cycles
+     - wake bench starts with CH at 0 V and releases PD 1.1 ns after a CLK rise (pending)
+   * - W-2: the retention row left out the sequencer's clock and leakage current
+     - medium
+     - CLK must stop low two cycles after PD rises; the retention bench must include the synthesised sequencer as
+       transistors
+     - retention bench (not written)
+   * - W-3: writes just after PD falls were lost without a sign to the host
+     - medium
+     - writes are accepted from the third CLK rise after PD falls, and ctrl takes EN only at a CLK rise; the whole
+       bench writes from exactly that edge
+     - whole bench pattern read-back, bit_errors (pending)
