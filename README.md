@@ -32,23 +32,30 @@ are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim, for 1.08 V to 1.32 V a
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is drawn yet) in ngspice, run by `signoff run
-signoff/finmac.toml` at the corner shown. Rows that are not met, or whose blocks are not built yet, are listed in
-signoff/pending, which CI prints. The converter blocks (mux, trimdac, encoder, flash) are not built yet, so the MAC,
-trim, whole and wake benches do not give figures of the finished circuit yet.
+Every figure below comes from the transistor schematic (no layout is drawn yet), simulated in ngspice by
+`signoff run signoff/finmac.toml` on this configuration, at the corner shown. Rows that are not met, or whose
+blocks are not built yet, are listed in signoff/pending, which CI prints. The converter blocks (mux, trimdac,
+encoder, flash) are not built yet, so the MAC, trim, whole and wake decks in benches/ are written but not yet
+listed in the configuration, and their rows give no figure.
 
 | Figure | Limit | Corner | Value | Source |
 |---|---|---|---|---|
-| write failures, 200 mismatch samples, 2 ns WWL | 0 | ss | see signoff/pending and the CI log | schematic |
-| upsets of unselected cells, same samples | 0 | ss | see signoff/pending and the CI log | schematic |
-| NBL undershoot | -250 to -100 mV | five corners | see the CI log | schematic |
-| smallest MAC level step | >= 50 mV | five corners | not built (converter side) | schematic |
-| MAC-and-convert time | <= 20 ns | five corners | not built (converter side) | schematic |
-| codes after trim, MAC 0 to 7 | 0 errors | five corners | not built (converter side) | schematic |
-| wake-up to the ladder within 10 mV | <= 200 ns | five corners | not built | schematic |
-| retention current | <= 1.5 uA | ff | bench not written | schematic |
-| active power at 50 MHz | <= 600 uW | tt | not built | schematic |
-| buffer phase margin | >= 45 deg | five corners | bench not written | schematic |
+| write failures, 200 mismatch samples, 2 ns WWL | 0 | ss | 0 | schematic, write bench |
+| upsets of unselected cells, same samples | 0 | ss | 0 | schematic, write bench |
+| write failures at 1.0 V (stretch) | 0 | ss, 1.0 V | 0 | schematic, write bench |
+| NBL undershoot, both polarities | -250 to -100 mV | five corners | -188 to -150 mV (worst -150 mV at sf) | schematic, nbl bench |
+| smallest MAC level step | >= 50 mV | five corners | not built (converter blocks) | |
+| MAC-and-convert time | <= 20 ns | five corners | not built (converter blocks) | |
+| codes after trim, MAC 0 to 7 | 0 errors | five corners | not built (converter blocks) | |
+| wake-up to the ladder within 10 mV | <= 200 ns | five corners | not built | |
+| retention current | <= 1.5 uA | ff | no bench yet | |
+| active power at 50 MHz | <= 600 uW | tt | not built | |
+| buffer phase margin | >= 45 deg | five corners | no bench yet | |
+| model rows, logic bench and flow | | | not built | |
+
+The write and nbl benches drive WEN, WPL, NGND and BST from host-side CMOS drivers with the timing that ctrl is
+designed to give (WPL cut to 2 ns), not yet from ctrl itself. Bench time of the last run, 8 cores shared: the
+write bench took about 12 s of one thread per sample (400 samples), the nbl bench well under a minute per corner.
 
 ## Use
 
