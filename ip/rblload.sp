@@ -1,0 +1,69 @@
+* rblload: copy of the selected column path, for the replica and the timing bitline
+.subckt rblload NODE PREB VBN VDD VSS
+
+* idle cells
+* Eight, not sixteen. The timing bitline adds its eight stacks and so carries a
+* column's sixteen access drains. The replica adds seven stacks and its sample
+* switch, whose drains put about 2 fF (0.45 %) more on the replica node than a
+* column path carries. The idle cells hold a zero, which loads the node alike
+* and leaks far less in power-down.
+XA1 NODE VSS IDLE1 VSS sg13_lv_nmos w=0.3u l=0.13u $ bitcell access device
+XR1 IDLE1 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u $ bitcell read device
+XA2 NODE VSS IDLE2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR2 IDLE2 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+XA3 NODE VSS IDLE3 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR3 IDLE3 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+XA4 NODE VSS IDLE4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR4 IDLE4 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+XA5 NODE VSS IDLE5 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR5 IDLE5 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+XA6 NODE VSS IDLE6 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR6 IDLE6 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+XA7 NODE VSS IDLE7 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR7 IDLE7 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+XA8 NODE VSS IDLE8 VSS sg13_lv_nmos w=0.3u l=0.13u
+XR8 IDLE8 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
+
+* bitline precharge and wire
+XPRE PREB NODE VDD precharge
+Cwire_rbl NODE VSS 10f $ the column's RBL estimate
+
+* mux on input 0
+XMUX NODE VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS CONV VDD VSS mux
+
+* converter input
+XPREC PREB CONV VDD precharge
+XTRIM VSS VSS VSS VSS CONV VDD VSS trimdac
+Cwire_conv CONV VSS 15f $ mux to seven comparators, about 80 um of metal2
+
+* preamp inputs
+XP1 COPY1 CONV VBN P1 N1 VDD VSS preamp
+XP2 COPY2 CONV VBN P2 N2 VDD VSS preamp
+XP3 COPY3 CONV VBN P3 N3 VDD VSS preamp
+XP4 COPY4 CONV VBN P4 N4 VDD VSS preamp
+XP5 COPY5 CONV VBN P5 N5 VDD VSS preamp
+XP6 COPY6 CONV VBN P6 N6 VDD VSS preamp
+XP7 COPY7 CONV VBN P7 N7 VDD VSS preamp
+
+* tap copies
+* A preamp's input charge depends on where the input sits against its tap, so
+* each copy gets its own tap, one step apart. One tail unit through seven
+* segments gives steps of 80, 64 and 94 mV at tt, ss and ff, against the
+* column's 77, 69 and 85 mV.
+XRC1 VDD COPY1 VSS rppd w=0.5u l=37.6u b=0 $ 19.3 kohm, a step at 4 uA
+XRC2 COPY1 COPY2 VSS rppd w=0.5u l=37.6u b=0
+XRC3 COPY2 COPY3 VSS rppd w=0.5u l=37.6u b=0
+XRC4 COPY3 COPY4 VSS rppd w=0.5u l=37.6u b=0
+XRC5 COPY4 COPY5 VSS rppd w=0.5u l=37.6u b=0
+XRC6 COPY5 COPY6 VSS rppd w=0.5u l=37.6u b=0
+XRC7 COPY6 COPY7 VSS rppd w=0.5u l=37.6u b=0
+XMC COPY7 VBN VSS VSS sg13_lv_nmos w=1u l=2u $ one preamp tail unit, off in power-down
+XCC1 COPY1 VSS cap_cmim w=8u l=8u $ 0.1 pF against one preamp's kick
+XCC2 COPY2 VSS cap_cmim w=8u l=8u
+XCC3 COPY3 VSS cap_cmim w=8u l=8u
+XCC4 COPY4 VSS cap_cmim w=8u l=8u
+XCC5 COPY5 VSS cap_cmim w=8u l=8u
+XCC6 COPY6 VSS cap_cmim w=8u l=8u
+XCC7 COPY7 VSS cap_cmim w=8u l=8u
+
+.ends rblload
