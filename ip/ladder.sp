@@ -16,13 +16,15 @@ XR6 TAP5 TAP6 VSS rppd w=2u l=10u b=0
 XR7 TAP6 VBOT VSS rppd w=2u l=10u b=0
 
 * tap decoupling
-* 1 pF a tap holds the comparator kick and keeps the slowest mode near 7 ns
-XC1 TAP1 VSS cap_cmim w=25.8u l=25.8u $ 1.0 pF
-XC2 TAP2 VSS cap_cmim w=25.8u l=25.8u
-XC3 TAP3 VSS cap_cmim w=25.8u l=25.8u
-XC4 TAP4 VSS cap_cmim w=25.8u l=25.8u
-XC5 TAP5 VSS cap_cmim w=25.8u l=25.8u
-XC6 TAP6 VSS cap_cmim w=25.8u l=25.8u
-XC7 VBOT VSS cap_cmim w=25.8u l=25.8u $ also the buffer's load
+* The two comparators on a tap (one in each flash) kick it by 1.8 mV at the
+* strobe with 0.75 pF. The slowest tap mode is then 5 ns at tt, and more
+* capacitance would slow the ladder's charge from 0 V at wake-up.
+XC1 TAP1 VSS cap_cmim w=22.3u l=22.3u $ 0.75 pF
+XC2 TAP2 VSS cap_cmim w=22.3u l=22.3u
+XC3 TAP3 VSS cap_cmim w=22.3u l=22.3u
+XC4 TAP4 VSS cap_cmim w=22.3u l=22.3u
+XC5 TAP5 VSS cap_cmim w=22.3u l=22.3u
+XC6 TAP6 VSS cap_cmim w=22.3u l=22.3u
+XC7 VBOT VSS cap_cmim w=22.3u l=22.3u $ also the buffer's load
 
 .ends ladder
