@@ -11,11 +11,16 @@ AT_FLAG := $(if $(AT),--at $(AT))
 
 all: rtl
 
-rtl: build/rtl/seq.vvp
+rtl: build/rtl/seq.vvp build/rtl/seq_cells.sp
 
 build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+build/rtl/seq_cells.sp: rtl/seq.sv rtl/seq_synth.tcl rtl/seq_spice.py
+	mkdir -p build/rtl
+	yosys -q -c rtl/seq_synth.tcl
+	python3 rtl/seq_spice.py build/rtl/seq_mapped.v $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
 typ: rtl
 	signoff sim $(CONFIG) whole --corner tt --samples 0 $(AT_FLAG)

@@ -1,97 +1,124 @@
-write: one column, NBL write of one row to 1 and back to 0
+write: two columns written through ctrl in one cycle, NBL write of row 7 to 1 in one and to 0 in the other
 .include ../ip/bitcell.sp
 .include ../ip/nbl.sp
 .include ../ip/precharge.sp
 .include ../ip/wldrv.sp
 .include ../ip/column.sp
+.include ../ip/mux.sp
+.include ../ip/trimdac.sp
+.include ../ip/preamp.sp
+.include ../ip/rblload.sp
+.include ../ip/ctrl.sp
+.include host.sp
 
 VDD vdd 0 {vdd}
 
-* phase buffer standing in for ctrl
-.subckt phase IN OUT VDD VSS
-XMP1 mid IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ first stage
-XMN1 mid IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage
-XMP2 OUT mid VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ drives a line across 16 columns
-XMN2 OUT mid VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drives a line across 16 columns
-.ends phase
+* host inputs, one write cycle at 50 MHz from the clock rise at 1 ns
+Vclk clk_host 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+Ven en_host 0 {vdd}
+Vwe we_host 0 {vdd}
+Vone one_host 0 {vdd}
+Vzero zero_host 0 0
+XDCLK clk_host clk vdd 0 hostdrv
+XDEN en_host en vdd 0 hostdrv
+XDWE we_host we vdd 0 hostdrv
+XDONE one_host d1 vdd 0 hostdrv
+XDZERO zero_host d0 vdd 0 hostdrv
 
-* write phases, 20 ns cycle
-* The wordline gets 2 ns here, the shortest pulse ctrl may give, not the nominal 2.5 ns.
-Vwen wen_in 0 pulse(0 {vdd} 0.275n 50p 50p 3.45n 20n)
-Vwpl wpl_in 0 pulse(0 {vdd} 0.475n 50p 50p 1.95n 20n)
-Vngnd ngnd_in 0 pulse({vdd} 0 1.475n 50p 50p 1.75n 20n)
-Vbst bst_in 0 pulse({vdd} 0 1.675n 50p 50p 1.75n 20n)
-Vdata d_in 0 pwl(0 {vdd} 19.975n {vdd} 20.025n 0)
-Xwen wen_in wen vdd 0 phase
-Xwpl wpl_in wpl vdd 0 phase
-Xngnd ngnd_in ngnd vdd 0 phase
-Xbst bst_in bst vdd 0 phase
-Xdata d_in d vdd 0 phase
+* bias for the timing bitline's preamp copies
+XRBIAS vdd vbn 0 rppd w=0.5u l=90.4u b=0 $ 46 kohm, about 16 uA at tt as in the buffer
+XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 
-* the other 15 write drivers on the phase lines
-Cload_wen wen 0 60f $ 15 x 4 fF of gates
-Cload_ngnd ngnd 0 40f $ 15 ground switch gates
-Cload_bst bst 0 30f $ 15 boost buffer inputs
+Xctrl clk en we vbn preb win smp stb wpl wen ngnd bst ena enab vdd 0 ctrl
+* idle state before the first clock rise
+* Left free, the delay line's RC nodes made the operating point fail in about half the mismatch
+* samples, so they start at their clock-low values. The input flops start at 0, as after a MAC cycle.
+.ic v(xctrl.enq)=0 v(xctrl.xfen.s1)={vdd} v(xctrl.weq)=0 v(xctrl.xfwe.s1)={vdd}
+.ic v(xctrl.xd03.n)={vdd} v(xctrl.xd05.n)={vdd} v(xctrl.xd15.n)={vdd} v(xctrl.xd20.n)={vdd} v(xctrl.xd21.n)={vdd}
+.ic v(xctrl.xd30.n)={vdd} v(xctrl.xd33.n)={vdd} v(xctrl.xd38.n)={vdd} v(xctrl.xtrd.n)={vdd} v(xctrl.xbsd.n)=0
 
-* wordline drivers, row 7 selected
-Xdriver0 0 0 0 wpl rwl0 wwl0 vdd 0 wldrv
-Xdriver1 0 0 0 wpl rwl1 wwl1 vdd 0 wldrv
-Xdriver2 0 0 0 wpl rwl2 wwl2 vdd 0 wldrv
-Xdriver3 0 0 0 wpl rwl3 wwl3 vdd 0 wldrv
-Xdriver4 0 0 0 wpl rwl4 wwl4 vdd 0 wldrv
-Xdriver5 0 0 0 wpl rwl5 wwl5 vdd 0 wldrv
-Xdriver6 0 0 0 wpl rwl6 wwl6 vdd 0 wldrv
-Xdriver7 0 vdd 0 wpl rwl7 wwl7 vdd 0 wldrv
-Xdriver8 0 0 0 wpl rwl8 wwl8 vdd 0 wldrv
-Xdriver9 0 0 0 wpl rwl9 wwl9 vdd 0 wldrv
-Xdriver10 0 0 0 wpl rwl10 wwl10 vdd 0 wldrv
-Xdriver11 0 0 0 wpl rwl11 wwl11 vdd 0 wldrv
-Xdriver12 0 0 0 wpl rwl12 wwl12 vdd 0 wldrv
-Xdriver13 0 0 0 wpl rwl13 wwl13 vdd 0 wldrv
-Xdriver14 0 0 0 wpl rwl14 wwl14 vdd 0 wldrv
-Xdriver15 0 0 0 wpl rwl15 wwl15 vdd 0 wldrv
+* the other 14 columns on WEN, NGND and BST
+* Gate charge of one nbl at tt is 3.5 fF on WEN, 1.9 fF on NGND and 2.6 fF on BST (3.3 to 3.6, 1.8 to 2.0
+* and 2.4 to 2.7 fF from ss to ff), so the fourteen stand here as MIM of the same charge.
+XCWEN wen 0 cap_cmim w=5.6u l=5.6u $ 48 fF, 14 x 3.5 fF
+XCNGND ngnd 0 cap_cmim w=4.1u l=4.1u $ 27 fF, 14 x 1.9 fF
+XCBST bst 0 cap_cmim w=4.8u l=4.8u $ 36 fF, 14 x 2.6 fF
+* phase lines across 16 columns, 80 um of metal2
+Cwire_wen wen 0 14f
+Cwire_ngnd ngnd 0 14f
+Cwire_bst bst 0 14f
 
-Xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 d wen ngnd bst 0 rbl vdd 0 column
+* precharge gates of the other 14 columns, both converter inputs and the replica's two
+Xpre1 preb vdd vdd precharge
+Xpre2 preb vdd vdd precharge
+Xpre3 preb vdd vdd precharge
+Xpre4 preb vdd vdd precharge
+Xpre5 preb vdd vdd precharge
+Xpre6 preb vdd vdd precharge
+Xpre7 preb vdd vdd precharge
+Xpre8 preb vdd vdd precharge
+Xpre9 preb vdd vdd precharge
+Xpre10 preb vdd vdd precharge
+Xpre11 preb vdd vdd precharge
+Xpre12 preb vdd vdd precharge
+Xpre13 preb vdd vdd precharge
+Xpre14 preb vdd vdd precharge
+Xpre15 preb vdd vdd precharge
+Xpre16 preb vdd vdd precharge
+Xpre17 preb vdd vdd precharge
+Xpre18 preb vdd vdd precharge
+Cwire_preb preb 0 14f
 
-* the other 15 cells of the selected row, written to 1
-Xload1 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload2 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload3 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload4 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload5 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload6 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload7 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload8 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload9 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload10 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload11 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload12 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload13 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload14 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
-Xload15 wwl7 rwl7 vdd 0 vdd vdd 0 bitcell
+* row drivers: row 7 selected, row 6 idle
+Xdriver6 0 0 win wpl rwl6 wwl6 vdd 0 wldrv
+Xdriver7 0 vdd win wpl rwl7 wwl7 vdd 0 wldrv
+* The other 14 drivers and the window copy load WPL with 5.4 fF and WIN with 4.4 fF each at tt
+* (5.1 to 5.7 and 4.2 to 4.7 fF from ss to ff). Their wordlines stay low and are tied to ground here.
+XCWPL wpl 0 cap_cmim w=7u l=7u $ 76 fF, 14 x 5.4 fF
+XCWIN win 0 cap_cmim w=6.6u l=6.6u $ 67 fF, 15 x 4.4 fF
+* row-driver inputs along 16 rows of 3 um
+Cwire_wpl wpl 0 8f
+Cwire_win win 0 8f
+
+* columns written to 1 and to 0
+Xcolumn1 0 0 0 0 0 0 wwl6 wwl7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl6 rwl7 0 0 0 0 0 0 0 0 d1 wen ngnd bst preb rbl1 vdd 0 column
+Xcolumn0 0 0 0 0 0 0 wwl6 wwl7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl6 rwl7 0 0 0 0 0 0 0 0 d0 wen ngnd bst preb rbl0 vdd 0 column
+
+* the other 14 cells of the selected row
+* Each loads WWL with 0.9 fF at tt (0.84 to 0.92 fF from ss to ff).
+XCROW wwl7 0 cap_cmim w=2.9u l=2.9u $ 13 fF, 14 x 0.9 fF
 * row wires, 16 cells of 5 um at 0.15 fF/um
 Cwire_wwl wwl7 0 12f
 Cwire_rwl rwl7 0 12f
 
-* even rows hold 1, odd rows 0
-.ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.ic v(xcolumn.xcell2.q)={vdd} v(xcolumn.xcell2.qb)=0 v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
-.ic v(xcolumn.xcell4.q)={vdd} v(xcolumn.xcell4.qb)=0 v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
-.ic v(xcolumn.xcell6.q)={vdd} v(xcolumn.xcell6.qb)=0 v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
-.ic v(xcolumn.xcell8.q)={vdd} v(xcolumn.xcell8.qb)=0 v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
-.ic v(xcolumn.xcell10.q)={vdd} v(xcolumn.xcell10.qb)=0 v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
-.ic v(xcolumn.xcell12.q)={vdd} v(xcolumn.xcell12.qb)=0 v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
-.ic v(xcolumn.xcell14.q)={vdd} v(xcolumn.xcell14.qb)=0 v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+* even rows hold 1, odd rows 0, except row 7, which holds the opposite of what is written
+.ic v(xcolumn1.xcell0.q)={vdd} v(xcolumn1.xcell0.qb)=0 v(xcolumn1.xcell1.q)=0 v(xcolumn1.xcell1.qb)={vdd}
+.ic v(xcolumn1.xcell2.q)={vdd} v(xcolumn1.xcell2.qb)=0 v(xcolumn1.xcell3.q)=0 v(xcolumn1.xcell3.qb)={vdd}
+.ic v(xcolumn1.xcell4.q)={vdd} v(xcolumn1.xcell4.qb)=0 v(xcolumn1.xcell5.q)=0 v(xcolumn1.xcell5.qb)={vdd}
+.ic v(xcolumn1.xcell6.q)={vdd} v(xcolumn1.xcell6.qb)=0 v(xcolumn1.xcell7.q)=0 v(xcolumn1.xcell7.qb)={vdd}
+.ic v(xcolumn1.xcell8.q)={vdd} v(xcolumn1.xcell8.qb)=0 v(xcolumn1.xcell9.q)=0 v(xcolumn1.xcell9.qb)={vdd}
+.ic v(xcolumn1.xcell10.q)={vdd} v(xcolumn1.xcell10.qb)=0 v(xcolumn1.xcell11.q)=0 v(xcolumn1.xcell11.qb)={vdd}
+.ic v(xcolumn1.xcell12.q)={vdd} v(xcolumn1.xcell12.qb)=0 v(xcolumn1.xcell13.q)=0 v(xcolumn1.xcell13.qb)={vdd}
+.ic v(xcolumn1.xcell14.q)={vdd} v(xcolumn1.xcell14.qb)=0 v(xcolumn1.xcell15.q)=0 v(xcolumn1.xcell15.qb)={vdd}
+.ic v(xcolumn0.xcell0.q)={vdd} v(xcolumn0.xcell0.qb)=0 v(xcolumn0.xcell1.q)=0 v(xcolumn0.xcell1.qb)={vdd}
+.ic v(xcolumn0.xcell2.q)={vdd} v(xcolumn0.xcell2.qb)=0 v(xcolumn0.xcell3.q)=0 v(xcolumn0.xcell3.qb)={vdd}
+.ic v(xcolumn0.xcell4.q)={vdd} v(xcolumn0.xcell4.qb)=0 v(xcolumn0.xcell5.q)=0 v(xcolumn0.xcell5.qb)={vdd}
+.ic v(xcolumn0.xcell6.q)={vdd} v(xcolumn0.xcell6.qb)=0 v(xcolumn0.xcell7.q)={vdd} v(xcolumn0.xcell7.qb)=0
+.ic v(xcolumn0.xcell8.q)={vdd} v(xcolumn0.xcell8.qb)=0 v(xcolumn0.xcell9.q)=0 v(xcolumn0.xcell9.qb)={vdd}
+.ic v(xcolumn0.xcell10.q)={vdd} v(xcolumn0.xcell10.qb)=0 v(xcolumn0.xcell11.q)=0 v(xcolumn0.xcell11.qb)={vdd}
+.ic v(xcolumn0.xcell12.q)={vdd} v(xcolumn0.xcell12.qb)=0 v(xcolumn0.xcell13.q)=0 v(xcolumn0.xcell13.qb)={vdd}
+.ic v(xcolumn0.xcell14.q)={vdd} v(xcolumn0.xcell14.qb)=0 v(xcolumn0.xcell15.q)=0 v(xcolumn0.xcell15.qb)={vdd}
 
-.tran 50p 40n
+* Ends 9.5 ns after the clock rise, once WEN has closed at ss (7.2 ns) and the bitlines are restored.
+.tran 50p 10.5n
 
 .control
 set num_threads=1
 save v(vdd) v(wwl7)
-save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell1.q) v(xcolumn.xcell1.qb) v(xcolumn.xcell2.q) v(xcolumn.xcell2.qb) v(xcolumn.xcell3.q) v(xcolumn.xcell3.qb)
-save v(xcolumn.xcell4.q) v(xcolumn.xcell4.qb) v(xcolumn.xcell5.q) v(xcolumn.xcell5.qb) v(xcolumn.xcell6.q) v(xcolumn.xcell6.qb) v(xcolumn.xcell7.q) v(xcolumn.xcell7.qb)
-save v(xcolumn.xcell8.q) v(xcolumn.xcell8.qb) v(xcolumn.xcell9.q) v(xcolumn.xcell9.qb) v(xcolumn.xcell10.q) v(xcolumn.xcell10.qb) v(xcolumn.xcell11.q) v(xcolumn.xcell11.qb)
-save v(xcolumn.xcell12.q) v(xcolumn.xcell12.qb) v(xcolumn.xcell13.q) v(xcolumn.xcell13.qb) v(xcolumn.xcell14.q) v(xcolumn.xcell14.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)
+save v(xcolumn1.xcell0.q) v(xcolumn1.xcell0.qb) v(xcolumn1.xcell1.q) v(xcolumn1.xcell1.qb) v(xcolumn1.xcell2.q) v(xcolumn1.xcell2.qb) v(xcolumn1.xcell3.q) v(xcolumn1.xcell3.qb) v(xcolumn1.xcell4.q) v(xcolumn1.xcell4.qb) v(xcolumn1.xcell5.q) v(xcolumn1.xcell5.qb) v(xcolumn1.xcell6.q) v(xcolumn1.xcell6.qb) v(xcolumn1.xcell7.q) v(xcolumn1.xcell7.qb)
+save v(xcolumn1.xcell8.q) v(xcolumn1.xcell8.qb) v(xcolumn1.xcell9.q) v(xcolumn1.xcell9.qb) v(xcolumn1.xcell10.q) v(xcolumn1.xcell10.qb) v(xcolumn1.xcell11.q) v(xcolumn1.xcell11.qb) v(xcolumn1.xcell12.q) v(xcolumn1.xcell12.qb) v(xcolumn1.xcell13.q) v(xcolumn1.xcell13.qb) v(xcolumn1.xcell14.q) v(xcolumn1.xcell14.qb) v(xcolumn1.xcell15.q) v(xcolumn1.xcell15.qb)
+save v(xcolumn0.xcell0.q) v(xcolumn0.xcell0.qb) v(xcolumn0.xcell1.q) v(xcolumn0.xcell1.qb) v(xcolumn0.xcell2.q) v(xcolumn0.xcell2.qb) v(xcolumn0.xcell3.q) v(xcolumn0.xcell3.qb) v(xcolumn0.xcell4.q) v(xcolumn0.xcell4.qb) v(xcolumn0.xcell5.q) v(xcolumn0.xcell5.qb) v(xcolumn0.xcell6.q) v(xcolumn0.xcell6.qb) v(xcolumn0.xcell7.q) v(xcolumn0.xcell7.qb)
+save v(xcolumn0.xcell8.q) v(xcolumn0.xcell8.qb) v(xcolumn0.xcell9.q) v(xcolumn0.xcell9.qb) v(xcolumn0.xcell10.q) v(xcolumn0.xcell10.qb) v(xcolumn0.xcell11.q) v(xcolumn0.xcell11.qb) v(xcolumn0.xcell12.q) v(xcolumn0.xcell12.qb) v(xcolumn0.xcell13.q) v(xcolumn0.xcell13.qb) v(xcolumn0.xcell14.q) v(xcolumn0.xcell14.qb) v(xcolumn0.xcell15.q) v(xcolumn0.xcell15.qb)
 run
 
 meas tran supply find v(vdd) at=1n > /dev/null
@@ -99,47 +126,54 @@ let threshold = 0.5 * supply
 let failures = 0
 let upsets = 0
 
-* flip time
-* Taken as the time q stays on its old side after WWL rises, so a cell that never flips
-* reads as the whole cycle instead of failing the measure.
-let below = v(xcolumn.xcell7.q) lt threshold
-let above = v(xcolumn.xcell7.q) gt threshold
-meas tran rise1 when v(wwl7)=$&threshold rise=1 > /dev/null
-meas tran rise2 when v(wwl7)=$&threshold rise=2 > /dev/null
-meas tran old1 integ below from=$&rise1 to=19n > /dev/null
-meas tran old0 integ above from=$&rise2 to=39n > /dev/null
-let flip1 = old1 * 1e9
-let flip0 = old0 * 1e9
-echo "flip_ns = $&flip1"
-echo "flip_ns = $&flip0"
+* wordline pulse
+* A missing edge leaves its measure at the value set here, so it counts as a failure of both cells.
+let wwlrise = -1
+let wwlfall = -1
+meas tran wwlrise when v(wwl7)=$&threshold rise=1 > /dev/null
+meas tran wwlfall when v(wwl7)=$&threshold fall=1 > /dev/null
+if wwlrise lt 0 or wwlfall lt wwlrise
+  let failures = failures + 2
+  let width = 0
+else
+  let width = (wwlfall - wwlrise) * 1e9
+end
+echo "wwl_ns = $&width"
 
-* stored states after each cycle
+* flip time of each written cell
+* Taken as the time q stays on its old side after WWL rises, so a cell that never flips
+* reads as the rest of the run instead of failing the measure.
+if wwlrise gt 0
+  let below = v(xcolumn1.xcell7.q) lt threshold
+  let above = v(xcolumn0.xcell7.q) gt threshold
+  meas tran old1 integ below from=$&wwlrise to=10.4n > /dev/null
+  meas tran old0 integ above from=$&wwlrise to=10.4n > /dev/null
+  let flip1 = old1 * 1e9
+  let flip0 = old0 * 1e9
+  echo "flip_ns = $&flip1"
+  echo "flip_ns = $&flip0"
+end
+
+* stored states at the end
 * A cell counts as read only with q and qb at least half a supply apart.
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let wrong = 0
-  foreach check 1 2
-    if $check = 1
-      meas tran q find v(xcolumn.xcell{$row}.q) at=19n > /dev/null
-      meas tran qb find v(xcolumn.xcell{$row}.qb) at=19n > /dev/null
-    else
-      meas tran q find v(xcolumn.xcell{$row}.q) at=39n > /dev/null
-      meas tran qb find v(xcolumn.xcell{$row}.qb) at=39n > /dev/null
-    end
+foreach column 1 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran q find v(xcolumn{$column}.xcell{$row}.q) at=10.4n > /dev/null
+    meas tran qb find v(xcolumn{$column}.xcell{$row}.qb) at=10.4n > /dev/null
     let state = q - qb
     if $row = 7
-      let expected = 2 - $check
+      let expected = $column
     else
       let expected = 1 - ($row % 2)
     end
     let good = (expected = 1 and state gt threshold) or (expected = 0 and state lt -threshold)
     if good = 0
-      let wrong = wrong + 1
+      if $row = 7
+        let failures = failures + 1
+      else
+        let upsets = upsets + 1
+      end
     end
-  end
-  if $row = 7
-    let failures = failures + wrong
-  else
-    let upsets = upsets + (wrong gt 0)
   end
 end
 echo "failures = $&failures"
