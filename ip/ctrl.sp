@@ -71,8 +71,11 @@ XW WN W VDD VSS ctrl_inv
 * delay line taps after the CLK rise
 XD03 CK T03 VDD VSS ctrl_delay rl=4u cw=4u
 XD05 T03 T05 VDD VSS ctrl_delay rl=2u cw=3u
-XD15 T05 T15 VDD VSS ctrl_delay rl=28u cw=6u
-XD20 T15 T20 VDD VSS ctrl_delay rl=6u cw=5u
+XD15 T05 T15 VDD VSS ctrl_delay rl=18u cw=6u
+XD20 T15 T20 VDD VSS ctrl_delay rl=9u cw=5u
+* The wordline pulse ends at T17, so it lasts about 2 ns at ss, the corner the write is specified at.
+XD17 T15 T17 VDD VSS ctrl_delay rl=2u cw=3.5u
+XN17 T17 T17B VDD VSS ctrl_inv
 XD21A T20 T20B VDD VSS ctrl_inv
 XD21 T20 T21 VDD VSS ctrl_delay rl=2u cw=3u
 XD30 T21 T30 VDD VSS ctrl_delay rl=16u cw=6u
@@ -88,7 +91,9 @@ XPRC ENQ PREX PRENB VDD VSS ctrl_nand2
 XPRD PRENB PREI VDD VSS ctrl_inv
 XPRO PREI PREB VDD VSS ctrl_buf
 
-* timing bitline: eight read stacks on a copy of the selected RBL path
+* timing bitline: twelve read stacks on a copy of the selected RBL path
+* WIN ends a few gate delays after the trip at VDD/2, so twelve stacks, not eight, put the
+* column's span near 0.45 VDD.
 XTBLOAD TBL PREB VBN VDD VSS rblload
 XTBWL VDD VSS WIN VSS TBRWL TBWWL VDD VSS wldrv
 XTBA1 TBL TBRWL TBM1 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
@@ -107,6 +112,14 @@ XTBA7 TBL TBRWL TBM7 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the b
 XTBR7 TBM7 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA8 TBL TBRWL TBM8 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
 XTBR8 TBM8 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBA9 TBL TBRWL TBM9 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
+XTBR9 TBM9 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBA10 TBL TBRWL TBM10 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
+XTBR10 TBM10 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBA11 TBL TBRWL TBM11 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
+XTBR11 TBM11 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBA12 TBL TBRWL TBM12 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
+XTBR12 TBM12 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTRIP TBL TRIP VDD VSS ctrl_inv
 XTRD TRIP TRIPD VDD VSS ctrl_delay rl=2u cw=3u
 
@@ -130,7 +143,7 @@ XSTO STBI STB VDD VSS ctrl_buf
 XWEA W T03 T38B WENN VDD VSS ctrl_nand3
 XWEB WENN WENI VDD VSS ctrl_inv
 XWEO WENI WEN VDD VSS ctrl_buf
-XWPA W T05 T30B WPLN VDD VSS ctrl_nand3
+XWPA W T05 T17B WPLN VDD VSS ctrl_nand3
 XWPB WPLN WPLI VDD VSS ctrl_inv
 XWPO WPLI WPL VDD VSS ctrl_buf
 XNGA W T15 T33B NGNDI VDD VSS ctrl_nand3
