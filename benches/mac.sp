@@ -8,14 +8,16 @@
 .include ../ip/column.sp
 .include ../ip/mux.sp
 .include ../ip/trimdac.sp
+.include ../ip/preamp.sp
 .include ../ip/comparator.sp
 .include ../ip/encoder.sp
-.include ../ip/flash.sp
+.include $ROOT/ip/flash.sp
+.include ../ip/rblload.sp
 .include ../ip/replica.sp
 .include ../ip/buffer.sp
 .include ../ip/ladder.sp
-.include host.sp
-.include slice.sp
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/slice.sp
 
 VDD VDD 0 {vdd}
 
@@ -73,25 +75,37 @@ XDACT14 act14_host ACT14 VDD 0 hostdrv
 VACT15 act15_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
 XDACT15 act15_host ACT15 VDD 0 hostdrv
 
-.save v(clk) v(stb) v(va) v(qa0) v(qa1) v(qa2) v(tap3)
+.save v(vdd) v(clk) v(stb) v(win) v(va) v(qa0) v(qa1) v(qa2) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(vbot)
 
 .control
-tran 50p 505n
+set num_threads=1
+* A 200 ps TSTEP lets the simulator take long steps between edges. In a tt probe of the slice the levels
+* moved less than 0.1 mV against 50 ps, in two thirds of the time points.
+tran 200p 505n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 wrdata mac.txt v(clk) v(stb) v(va) v(qa0) v(qa1) v(qa2)
+wrdata taps.txt v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(vbot)
 
-* kick during the strobe of MAC 3, first pass
-let tfrom = 225n
-meas tran tstrobe when v(stb)={vdd/2} rise=1 from=$&tfrom
+* precharge release pedestal, MAC 0 of the first pass, just before its window opens
+meas tran twindow when v(win)=$&half rise=1 from=165n
+let tpedestal = twindow - 0.05n
+meas tran in_pedestal find v(va) at=$&tpedestal
+let pedestal_mv = 1000 * (in_pedestal - supply)
+echo "pedestal_mv = $&pedestal_mv"
+
+* kick at the strobe of MAC 3, first pass
+* The input is read 0.25 ns after the STB rise, where the latches decide, against 0.1 ns before it.
+meas tran tstrobe when v(stb)=$&half rise=1 from=225n
 let tbefore = tstrobe - 0.1n
-let tafter = tstrobe + 2n
+let tdecide = tstrobe + 0.25n
 meas tran in_before find v(va) at=$&tbefore
-meas tran in_high max v(va) from=$&tstrobe to=$&tafter
-meas tran in_low min v(va) from=$&tstrobe to=$&tafter
+meas tran in_decide find v(va) at=$&tdecide
 meas tran tap_before find v(tap3) at=$&tbefore
-meas tran tap_high max v(tap3) from=$&tstrobe to=$&tafter
-meas tran tap_low min v(tap3) from=$&tstrobe to=$&tafter
-let kick_input_mv = 1000 * max(abs(in_high - in_before), abs(in_low - in_before))
-let kick_tap_mv = 1000 * max(abs(tap_high - tap_before), abs(tap_low - tap_before))
-print kick_input_mv kick_tap_mv
+meas tran tap_decide find v(tap3) at=$&tdecide
+let kick_input_mv = 1000 * (in_decide - in_before)
+let kick_tap_mv = 1000 * (tap_decide - tap_before)
+echo "kick_input_mv = $&kick_input_mv"
+echo "kick_tap_mv = $&kick_tap_mv"
 .endc
 .end

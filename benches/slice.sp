@@ -46,19 +46,19 @@ XLOAD1 QA1 VDD 0 hostload
 XLOAD2 QA2 VDD 0 hostload
 
 * every cell of the column holds a one
-.ic v(xcol.xcell0.q)=vdd v(xcol.xcell0.qb)=0
-.ic v(xcol.xcell1.q)=vdd v(xcol.xcell1.qb)=0
-.ic v(xcol.xcell2.q)=vdd v(xcol.xcell2.qb)=0
-.ic v(xcol.xcell3.q)=vdd v(xcol.xcell3.qb)=0
-.ic v(xcol.xcell4.q)=vdd v(xcol.xcell4.qb)=0
-.ic v(xcol.xcell5.q)=vdd v(xcol.xcell5.qb)=0
-.ic v(xcol.xcell6.q)=vdd v(xcol.xcell6.qb)=0
-.ic v(xcol.xcell7.q)=vdd v(xcol.xcell7.qb)=0
-.ic v(xcol.xcell8.q)=vdd v(xcol.xcell8.qb)=0
-.ic v(xcol.xcell9.q)=vdd v(xcol.xcell9.qb)=0
-.ic v(xcol.xcell10.q)=vdd v(xcol.xcell10.qb)=0
-.ic v(xcol.xcell11.q)=vdd v(xcol.xcell11.qb)=0
-.ic v(xcol.xcell12.q)=vdd v(xcol.xcell12.qb)=0
-.ic v(xcol.xcell13.q)=vdd v(xcol.xcell13.qb)=0
-.ic v(xcol.xcell14.q)=vdd v(xcol.xcell14.qb)=0
-.ic v(xcol.xcell15.q)=vdd v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
+.ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0
+.ic v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0
+.ic v(xcol.xcell3.q)={vdd} v(xcol.xcell3.qb)=0
+.ic v(xcol.xcell4.q)={vdd} v(xcol.xcell4.qb)=0
+.ic v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0
+.ic v(xcol.xcell6.q)={vdd} v(xcol.xcell6.qb)=0
+.ic v(xcol.xcell7.q)={vdd} v(xcol.xcell7.qb)=0
+.ic v(xcol.xcell8.q)={vdd} v(xcol.xcell8.qb)=0
+.ic v(xcol.xcell9.q)={vdd} v(xcol.xcell9.qb)=0
+.ic v(xcol.xcell10.q)={vdd} v(xcol.xcell10.qb)=0
+.ic v(xcol.xcell11.q)={vdd} v(xcol.xcell11.qb)=0
+.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
+.ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0
+.ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
+.ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0

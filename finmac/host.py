@@ -28,7 +28,7 @@ def environment():
 
 
 class Host:
-    def __init__(self, body, cycles, env, name):
+    def __init__(self, body, cycles, env, name, options=()):
         self.vdd = env["vdd"]
         self.cycle = 0
         root = Path.cwd()
@@ -37,7 +37,7 @@ class Host:
                         + body.replace("$ROOT", str(root)) + "\n.end\n")
         self.session = Session(deck.name, env["folder"])
         self.stop_ns = FIRST_RISE_NS + PERIOD_NS * (cycles + 1)
-        self.session.start("50p", f"{self.stop_ns}n", f"{self.setup_time(0)}n")
+        self.session.start("200p", f"{self.stop_ns}n", f"{self.setup_time(0)}n", *options)
 
     def setup_time(self, cycle):
         return FIRST_RISE_NS + PERIOD_NS * cycle - SETUP_NS

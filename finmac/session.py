@@ -45,8 +45,10 @@ class Session:
             raise SimulationError(f"ngspice: {found.string[found.start():].splitlines()[0][:160]}")
         return text
 
-    def start(self, step, stop, until):
-        self.command(f"stop when time > {until}", f"tran {step} {stop}")
+    def start(self, step, stop, until, *options):
+        # XSPICE bridges make ngspice cut trtol to 1, which multiplies the time points; 7 is its analog default.
+        self.command("set num_threads=1", "set xtrtol=7", *(f"option {option}" for option in options),
+                     f"stop when time > {until}", f"tran {step} {stop}")
 
     def resume(self, until):
         self.command("delete all", f"stop when time > {until}", "resume")
@@ -64,6 +66,14 @@ class Session:
         if len(values) != len(vectors):
             raise SimulationError(f"could not read {' '.join(vectors)}")
         return values
+
+    def scalar(self, name):
+        """A value that a meas left in the current plot."""
+        text = self.command(f"print {name}")
+        values = [float(match[2]) for match in map(VALUE.match, text.splitlines()) if match and match[1] == name]
+        if len(values) != 1:
+            raise SimulationError(f"could not read {name}")
+        return values[0]
 
     def close(self):
         try:

@@ -16,6 +16,7 @@ WRITTEN_ROWS = 7
 SELECTS = (0, 7, 1, 2, 3)
 PD_LOW_CYCLE = 2
 FIRST_ACTIVE = PD_LOW_CYCLE + 2
+READY_WAIT = 12
 QA = ("qa0", "qa1", "qa2")
 QB = ("qb0", "qb1", "qb2")
 
@@ -35,8 +36,10 @@ def idle_pins():
 
 def main():
     env = environment()
-    cycles = FIRST_ACTIVE + WRITTEN_ROWS + 2 * len(SELECTS) + trim.BUDGET + 2
-    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole")
+    cycles = FIRST_ACTIVE + WRITTEN_ROWS + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
+    # The whole macro runs at ngspice's default reltol of 1e-3, which halves its time. The level and spacing
+    # figures come from the slice benches at 1e-4.
+    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3"])
     mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
 
     def mac_cycle(select, code):
@@ -57,20 +60,27 @@ def main():
         while host.cycle < FIRST_ACTIVE:
             host.step()
         for row in range(WRITTEN_ROWS):
-            host.pins(**idle_pins(), we=1, **{f"wrow{row}": 1},
-                      **{f"wdata{column}": pattern_bit(column, row) for column in range(ROWS)})
+            write = idle_pins() | {"we": 1, f"wrow{row}": 1}
+            host.pins(**write | {f"wdata{column}": pattern_bit(column, row) for column in range(ROWS)})
             host.step()
         host.pins(**idle_pins())
-        before = [mac_cycle(select, trim.CENTRE) for select in SELECTS]
+
+        # the host waits for READY before its first MAC, as a real host would
+        for _ in range(READY_WAIT):
+            if host.session.last("v(ready)")[0] > env["vdd"] / 2:
+                break
+            host.step()
+        else:
+            raise SimulationError(f"READY still low {READY_WAIT} cycles after the last write")
+        ready_cycle = host.cycle
         result = trim.search(convert)
         first = host.cycle
         after = [mac_cycle(select, result.code) for select in SELECTS]
         host.session.command(f"meas tran idd avg i(vdd) from={host.setup_time(first)}n "
                                        f"to={host.setup_time(first + len(SELECTS))}n")
-        idd = host.session.last("idd")[0]
+        idd = host.session.scalar("idd")
         stored = host.session.last(*(f"v(xtop.xarray.xc{column}.xcell{row}.q)"
                                      for column in range(ROWS) for row in range(WRITTEN_ROWS)))
-        ready = host.session.last("v(ready)")[0]
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -82,8 +92,9 @@ def main():
     def wrong(codes):
         return sum((a != want_a) + (b != want_b) for (want_a, want_b), (a, b) in zip(expected, codes))
 
-    for label, codes in (("before trim", before), (f"after trim (TRIM {result.code})", after)):
-        print(f"codes {label}: " + "  ".join(f"A{a}/B{b}" for a, b in codes))
+    for code, macs, codes in result.trail:
+        print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))} on converter A")
+    print(f"codes after trim (TRIM {result.code}): " + "  ".join(f"A{a}/B{b}" for a, b in after))
     by_mac = {}
     for (select, _), (a, b) in zip(expected, after):
         by_mac[select], by_mac[7 - select] = a, b
@@ -93,10 +104,10 @@ def main():
     want = [pattern_bit(column, row) for column in range(ROWS) for row in range(WRITTEN_ROWS)]
     bit_errors = sum(bit != wanted for bit, wanted in zip(bits, want))
     print(f"trim_code = {result.code}")
-    print(f"errors_before = {wrong(before)}")
+    print(f"errors_before = {result.errors_before}")
     print(f"code_errors = {code_errors}")
     print(f"bit_errors = {bit_errors}")
-    print(f"ready = {int(ready > env['vdd'] / 2)}")
+    print(f"ready_cycle = {ready_cycle}")
     print(f"errors = {code_errors + bit_errors}")
     print(f"active_uw = {-idd * env['vdd'] * 1e6:.1f}")
     return 0

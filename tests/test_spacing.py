@@ -111,3 +111,56 @@ def test_crossings_rise_and_fall():
 def test_value_outside_record_fails():
     with pytest.raises(WaveError, match="outside"):
         value_at([0, 1], [0, 1], 2)
+
+
+def margins(taps_name, schedule=SWEEP):
+    waves = read_wrdata(CASES / "mac_smallest_last.txt", spacing.SIGNALS)
+    cycles = spacing.read_cycles(waves, spacing.parse_schedule(schedule), 1.2)
+    taps = read_wrdata(CASES / taps_name, spacing.TAPS)
+    return spacing.tap_margins(cycles, taps), spacing.replica_error(cycles, taps)
+
+
+def test_tap_margins_have_known_values():
+    # tap j sits 20 mV above level j, so every level clears its own tap by 20 mV and the next by its step less 20 mV
+    found, offset = margins("taps_above.txt")
+    assert found[0] == (0, None, pytest.approx(0.070 - 0.020, abs=0.3e-3))
+    assert found[7] == (7, pytest.approx(0.020, abs=0.3e-3), None)
+    assert found[3][2] == pytest.approx(0.064 - 0.020, abs=0.3e-3)
+    # VBOT is 20 mV above level 7, which lies half of a 58 mV step under the untrimmed level
+    assert offset == pytest.approx(0.020 - 0.029, abs=0.3e-3)
+
+
+def test_level_on_the_wrong_side_gives_a_negative_margin():
+    found, offset = margins("taps_below.txt")
+    assert all(above == pytest.approx(-0.015, abs=0.3e-3) for _, above, _ in found[1:])
+    assert offset == pytest.approx(-0.015 - 0.029, abs=0.3e-3)
+
+
+def test_taps_out_of_order_fail(tmp_path):
+    rows = (CASES / "taps_above.txt").read_text().splitlines()
+    swapped = []
+    for row in rows:
+        words = row.split()
+        words[1], words[3] = words[3], words[1]
+        swapped.append(" ".join(words))
+    path = tmp_path / "swapped.txt"
+    path.write_text("\n".join(swapped))
+    waves = read_wrdata(CASES / "mac_smallest_last.txt", spacing.SIGNALS)
+    cycles = spacing.read_cycles(waves, spacing.parse_schedule(SWEEP), 1.2)
+    with pytest.raises(WaveError, match="do not fall"):
+        spacing.tap_margins(cycles, read_wrdata(path, spacing.TAPS))
+
+
+def test_replica_error_needs_mac_six_then_seven():
+    with pytest.raises(WaveError, match="MAC 7 cycle right after"):
+        margins("taps_above.txt", "0,1,2,3,4,5,-,7")
+
+
+def test_main_prints_margins_and_fails_on_missing_taps(capsys, tmp_path):
+    args = [str(CASES / "mac_smallest_last.txt"), "--schedule", SWEEP, "--vdd", "1.2"]
+    assert spacing.main(args + ["--taps", str(CASES / "taps_above.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "min_margin_mv = 20.00" in out
+    assert "replica_error_mv = -9.00" in out
+    assert spacing.main(args + ["--taps", str(tmp_path / "none.txt")]) == 1
+    assert "min_spacing_mv" not in capsys.readouterr().out

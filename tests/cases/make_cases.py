@@ -53,3 +53,16 @@ def wake(name, taus):
 
 wake("wake_slow_last.txt", [20e-9, 30e-9])
 wake("wake_slow_first.txt", [30e-9, 20e-9])
+
+
+def taps(levels, offset, name):
+    """Ladder traces held still, tap j at offset above level j (tap 7 is VBOT)."""
+    time = np.arange(0, (len(levels) + 1) * PERIOD, 1e-9)
+    traces = [np.full_like(time, levels[j] + offset) for j in range(1, 8)]
+    with open(HERE / name, "w") as handle:
+        for row in range(len(time)):
+            handle.write(" ".join(f"{time[row]:.4e} {trace[row]:.6e}" for trace in traces) + "\n")
+
+
+taps(levels, 0.020, "taps_above.txt")
+taps(levels, -0.015, "taps_below.txt")
