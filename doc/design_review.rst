@@ -81,3 +81,46 @@ Second review
      - writes are accepted from the third CLK rise after PD falls, and ctrl takes EN only at a CLK rise; the whole
        bench writes from exactly that edge
      - whole bench pattern read-back, bit_errors (pending)
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1: the levels followed a geometric law (steps from 153 mV down to 76 mV at tt), the span was 0.97 V
+       against about 0.45·VDD, and the replica held VH 115 mV above level 7
+     - high
+     - a converter-input capacitor in the mux cell (copied in rblload, so the replica and the timing bitline see
+       it) lengthens the window, and eleven stacks on the timing bitline end it at a span near 0.45·VDD
+     - mac bench: every level, its margin to the two taps around it (min_margin_mv) and replica_error_mv, at five
+       corners
+   * - RV-2: NMOS inputs of the preamps and the buffer had no tail headroom with the lowest tap at ss, -40 C
+     - high
+     - input devices sized for weak inversion (VGS 0.34 V at 2 uA at ss, -40 C), tail voltage printed
+     - comparator bench tail_mv and buffer bench tail voltage at ss
+   * - RV-3: the precharge devices' release lifted the converter input by 15 to 35 mV, a span error against a
+       ladder whose top is VDD
+     - medium
+     - pending: to be cancelled by grading the top ladder segment to the pedestal measured at tt
+     - mac bench pedestal_mv at five corners
+   * - RV-4: the strobe kicked the converter input by 10 to 25 mV
+     - medium
+     - kick-cancelling dummies in the latch, preamp ahead of it
+     - mac bench kick_input_mv at the decision instant; comparator bench kick_mv
+   * - RV-5: rblload and preamp were used across files, so signoff could not build ctrl
+     - high
+     - both are leaf cells in files of their own (ip/rblload.sp, ip/preamp.sp)
+     - mac, trim, wake and whole benches run in signoff
+   * - RV-6: the write and nbl benches ran on host pulses, not on ctrl's NGND and BST
+     - medium
+     - both benches are driven by ctrl
+     - write and nbl benches at their corners
+   * - RV-7: the write flip time (0.17 to 0.41 ns) against a 2 ns pulse did not show what the assist buys
+     - low
+     - pending: a write sweep with and without the boost, plotted in the datasheet
+     - not run yet

@@ -14,3 +14,45 @@ ctrl: SMP opened before WIN closed
 ctrl: phases 40 % late
   With the first delay values, PREB rose at 2.9 ns and WPL ended at 4.1 ns, against 2.0 ns and 3.0 ns planned.
   The RC segment lengths were cut (for example 40 um to 28 um of rppd ahead of T15).
+
+Slice: span of 0.56·VDD with eight timing stacks
+  With the converter-input capacitor in place the tt slice gave steps of 95 to 105 mV and a span of 0.68 V. WIN
+  ends a few gate delays after the timing bitline crosses VDD/2, and those delays add to the window. Twelve stacks
+  on the timing bitline now end WIN earlier, which gave a span of 0.556 V and steps of 76 to 82 mV at tt.
+
+Slice: transient operating point failed at ss
+  At ss, -40 C the first time point did not converge ("timestep too small"), because the hold capacitor behind
+  an open sample switch and the floating ends of the RC delay lines have no DC path. Every bench now runs with
+  rshunt=1e12 (1 TOhm from each node to ground). Over the whole macro this adds about 4 nA, which is small against
+  the retention limit.
+
+Converter input: a level depended on the cycle before it
+  After a cycle with sixteen rows active, the next MAC 0 level was 23 to 31 mV lower than after a MAC 0 cycle.
+  The preamp outputs recover from the low input with a time constant of about 2 ns (94 kOhm loads), longer than
+  the precharge phase, so they are still moving when the input is released and pull it down through the input
+  devices' gate-drain capacitance. The same mechanism makes the converter input's capacitance depend on its level
+  near VDD, where the input device carrying the whole tail current is in triode.
+
+Trimdac: series stacks gave equal steps
+  Stacks of 8, 4 and 2 read devices in series behind an access device moved the level by about 6.4/8 of a step
+  each, whatever their length, because every window draws the stack's internal channel charge from the input.
+  Each bit is now one long device switched at its gate.
+
+Replica: 2.4 % less charge than the column
+  Read stacks with their gate tied to VDD drew less charge than the column's cells, whose held Q node is lifted
+  during the window. The replica's stacks are now bitcell instances holding a one.
+
+Buffer: wake-up of 88 ns from a discharged VBOT
+  The fold-source bias VBP slewed down from VDD on 4 uA after EN rose. VBP is now held at VSS in power-down and
+  settles from below.
+
+Whole bench: the first nanoseconds took minutes
+  The array's 256 latches started at their metastable point (0.55 V on both nodes) because the operating point
+  of a symmetric latch is that point, and resolving them all took tiny time steps. The bench now starts every
+  cell at 0. ngspice also cuts trtol to 1 whenever XSPICE bridges are present; the benches with the sequencer set
+  xtrtol to 7, ngspice's analog default.
+
+ctrl: a 4.2 ns wordline at ss
+  Driven from ctrl, the write bench's wordline lasted 4.1 to 4.5 ns at ss against the 2 ns that the write row is
+  specified with. The pulse now ends at T17, one short delay stage after the NGND tap, and the T05 to T15 stage was
+  shortened, which gave 2.05 to 2.11 ns at ss and 0.86 ns at ff (the cell flips in 0.1 ns there).
