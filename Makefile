@@ -1,5 +1,6 @@
 # FINMAC: builds, benches and tests. Every bench goes through signoff, which supplies the models and corners.
 CONFIG := signoff/finmac.toml
+export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 VDD ?=
 TEMP ?=

@@ -5,6 +5,9 @@ buffer: loop gain with the ladder load, tail headroom, and wake-up from a discha
 
 VDD VDD 0 {vdd}
 
+* The AC solution with KLU came out broken at sf (loop gain -117 dB), so this bench keeps Sparse 1.3.
+.option sparse
+
 * The loop is broken at the amplifier's inverting input. The inductor closes it
 * for the operating point, and the AC source drives the input through the capacitor.
 VIN vin_host 0 {0.55*vdd}

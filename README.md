@@ -32,30 +32,34 @@ are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim, for 1.08 V to 1.32 V a
 
 ## Results
 
-Every figure below comes from the transistor schematic (no layout is drawn yet), simulated in ngspice by
-`signoff run signoff/finmac.toml` on this configuration, at the corner shown. Rows that are not met, or whose
-blocks are not built yet, are listed in signoff/pending, which CI prints. The converter blocks (mux, trimdac,
-encoder, flash) are not built yet, so the MAC, trim, whole and wake decks in benches/ are written but not yet
-listed in the configuration, and their rows give no figure.
+Figures come from the transistor schematic (no layout is drawn yet) in ngspice, with estimated wire loads. The
+corner column names the run. "CI" is `signoff run signoff/finmac.toml` as .ci/run calls it, whose per-corner values
+land in build/signoff/finmac/spec/table.md; "sim" is one `signoff sim` run of that bench at that corner. Rows that are
+not met, or whose parts are not built, stand in signoff/pending, which CI prints.
 
-| Figure | Limit | Corner | Value | Source |
-|---|---|---|---|---|
-| write failures, 200 mismatch samples, 2 ns WWL | 0 | ss | 0 | schematic, write bench |
-| upsets of unselected cells, same samples | 0 | ss | 0 | schematic, write bench |
-| write failures at 1.0 V (stretch) | 0 | ss, 1.0 V | 0 | schematic, write bench |
-| NBL undershoot, both polarities | -250 to -100 mV | five corners | -188 to -150 mV (worst -150 mV at sf) | schematic, nbl bench |
-| smallest MAC level step | >= 50 mV | five corners | not built (converter blocks) | |
-| MAC-and-convert time | <= 20 ns | five corners | not built (converter blocks) | |
-| codes after trim, MAC 0 to 7 | 0 errors | five corners | not built (converter blocks) | |
-| wake-up to the ladder within 10 mV | <= 200 ns | five corners | not built | |
-| retention current | <= 1.5 uA | ff | no bench yet | |
-| active power at 50 MHz | <= 600 uW | tt | not built | |
-| buffer phase margin | >= 45 deg | five corners | no bench yet | |
-| model rows, logic bench and flow | | | not built | |
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| write failures, 200 mismatch samples, ctrl's wordline (2.05 to 2.11 ns at ss) | 0 | RESULT_WRITE | CI, ss |
+| upsets of the 30 unselected cells, same samples | 0 | RESULT_UPSET | CI, ss |
+| write failures at 1.0 V (stretch) | 0 | RESULT_WRITE1V0 | CI, ss at 1.0 V |
+| NBL undershoot, both polarities, NGND and BST from ctrl | -250 to -100 mV | RESULT_NBL | CI, five corners |
+| smallest MAC level step | >= 50 mV | RESULT_SPACING | CI, five corners |
+| MAC-and-convert time (last code change after the CLK rise) | <= 20 ns | RESULT_CYCLE | CI, five corners |
+| code errors for MAC 0 to 7 after the trim search, slice | 0 | RESULT_TRIM | CI, five corners |
+| wake-up, PD release to the ladder within 10 mV | <= 200 ns | RESULT_WAKE | CI, five corners |
+| retained bits lost across power-down and a reset | 0 | RESULT_WAKEDATA | CI, five corners |
+| retention current, macro and sequencer cells in power-down | <= 1.5 uA | RESULT_RETENTION | CI, ff |
+| active power at 50 MHz over the MAC cycles | <= 600 uW | RESULT_POWER | CI, tt |
+| whole macro: pattern and MAC code errors after trim | 0 | RESULT_WHOLE | CI, five corners |
+| buffer phase margin with the ladder load | >= 45 deg | RESULT_PM | CI, five corners |
+| model rows, logic bench and flow | | not built | |
 
-The write and nbl benches drive WEN, WPL, NGND and BST from host-side CMOS drivers with the timing that ctrl is
-designed to give (WPL cut to 2 ns), not yet from ctrl itself. Bench time of the last run, 8 cores shared: the
-write bench took about 12 s of one thread per sample (400 samples), the nbl bench well under a minute per corner.
+At tt the slice (mac bench, CI) gives these levels and margins to the taps at the strobe, with TRIM at 100b:
+
+RESULT_LEVELS
+
+The whole bench at tt writes the pattern during wake-up, waits for READY, runs the trim search on converter A and
+then CSEL 0, 7, 1, 2, 3, and reads back every written cell: RESULT_WHOLECODES.
 
 ## Use
 
@@ -63,36 +67,58 @@ Two commands on a fresh machine, from the project's root:
 
 ```
 make typ            # the whole bench at tt: writes the pattern with NBL, runs MAC 0 to 7 and prints the codes
-make check          # the tests: pytest, then signoff run on every configuration in signoff/
+bash .ci/run        # the tests: installs what it needs, then make check (pytest, then signoff run)
 ```
 
-`make typ VDD=1.2 TEMP=27`, `make mc CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff TEMP=85` and `make wake`
-run single benches through `signoff sim`. The project needs `signoff`, the sign-off command installed on these
-machines, and only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means every failing item is listed in
-signoff/pending). It also needs ngspice 45 with XSPICE d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT.
+`make check` runs the same tests on a machine that has everything installed. `make typ VDD=1.2 TEMP=27`,
+`make mc CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff TEMP=85` and `make wake` run single benches through
+`signoff sim`. The whole bench takes about an hour of one core at tt, so `make typ` is slow.
+
+The project needs `signoff`, the sign-off command installed on these machines. Only its last line SIGNOFF PASS
+means signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, so the design is not
+signed off. It also needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under
+PDK_ROOT (default /opt/pdk).
+
+## Benches
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| write | ctrl, two columns and their row drivers, one write cycle of each polarity | failures, upsets, wwl_ns, flip_ns |
+| nbl | the same circuit | undershoot_mv of each polarity, ngnd_to_bst_ps |
+| mac | slice: ctrl, 16 row drivers, one column of ones through mux A, trimdac, flash A, replica, buffer, ladder | every level, margins to the taps, min_spacing_mv, cycle_ns, pedestal_mv, kick_input_mv, replica_error_mv |
+| trim | the slice, stepped cycle by cycle by the product trim search (finmac/trim.py) | code, errors_before, errors_after |
+| wake | the slice with the sequencer in d_cosim: PD release, PD raised during a write, RST_N pulsed with PD low | settle_ns, data_errors, ready_ns |
+| whole | the macro and the sequencer in d_cosim, stepped by finmac/wholebench.py | errors, active_uw, the codes |
+| retention | the macro in power-down with the sequencer as sg13g2_stdcell transistors, CLK stopped | idd_ua, seq_ua |
+| buffer | the buffer with its ladder and bias load, loop broken at the inverting input | phase_margin_deg, tail voltage |
+| comparator | one comparator on a slow ramp, and a flash's seven on a shared precharged node | offset_mv, decision_ns, kick_mv, memory_mv, tail_mv |
+
+Benches use TSTEP 200 ps (50 ps for write and nbl) with the step left to the simulator, one ngspice thread, the KLU
+solver and rshunt=1e12. CPU time of each bench in the last CI run: RESULT_TIMES.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | ip/ | one block a file: the leaf cells that signoff lists, and flash, array and finmac above them |
-| rtl/ | seq.sv, the wake-up sequencer |
-| benches/ | ngspice decks, the slice used by the MAC, trim and wake benches, and the host drivers |
+| rtl/ | seq.sv, the wake-up sequencer, and its synthesis onto sg13g2_stdcell for the retention bench |
+| benches/ | ngspice decks, the slice used by the mac, trim and wake benches, and the host drivers |
 | finmac/ | the spacing, settling and trim-search code, and the host that steps the trim and whole benches |
 | tests/ | pytest cases on synthetic waveforms in tests/cases/, written by tests/cases/make_cases.py |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| signoff/ | the configuration, the locked limits copies and the pending list |
 | doc/ | design review table, design failures |
 
 ## Timing of one cycle
 
-| Event | After the CLK rise (tt, ctrl alone) |
+| Event | After the CLK rise, tt (ss, ff) |
 |---|---|
-| PREB low (precharge on) | 0 to 2.5 ns |
-| WIN | 2.6 ns until the timing bitline trips |
+| PREB low (precharge on) | 0 to about 2.5 ns |
+| WIN | from T21 until the timing bitline trips, 1.1 ns long at tt |
 | SMP | from just after WIN until CLK falls |
 | STB | from CLK falling to the next rise |
-| write: WEN, WPL | 0.65 to 4.1 ns, 0.94 to 3.4 ns |
-| write: NGND falls, BST falls | 1.84 ns, 2.06 ns |
+| codes valid | 11.3 ns at tt |
+| write: WPL | 0.97 ns for 1.2 ns at tt, 2.05 to 2.11 ns at ss, 0.86 ns at ff |
+| write: NGND falls, BST falls | 0.59 ns after WWL rises, then 195 ps (347 ps at ss, 125 ps at ff) |
 
 PD is taken at a CLK rise through a two-stage synchroniser whose second stage is EN, and ctrl registers EN at the next
 rise, so writes are accepted from the third CLK rise after PD falls. CLK must stop low two cycles after PD rises and
