@@ -39,27 +39,41 @@ not met, or whose parts are not built, stand in signoff/pending, which CI prints
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| write failures, 200 mismatch samples, ctrl's wordline (2.05 to 2.11 ns at ss) | 0 | RESULT_WRITE | CI, ss |
-| upsets of the 30 unselected cells, same samples | 0 | RESULT_UPSET | CI, ss |
-| write failures at 1.0 V (stretch) | 0 | RESULT_WRITE1V0 | CI, ss at 1.0 V |
-| NBL undershoot, both polarities, NGND and BST from ctrl | -250 to -100 mV | RESULT_NBL | CI, five corners |
-| smallest MAC level step | >= 50 mV | RESULT_SPACING | CI, five corners |
-| MAC-and-convert time (last code change after the CLK rise) | <= 20 ns | RESULT_CYCLE | CI, five corners |
-| code errors for MAC 0 to 7 after the trim search, slice | 0 | RESULT_TRIM | CI, five corners |
-| wake-up, PD release to the ladder within 10 mV | <= 200 ns | RESULT_WAKE | CI, five corners |
-| retained bits lost across power-down and a reset | 0 | RESULT_WAKEDATA | CI, five corners |
-| retention current, macro and sequencer cells in power-down | <= 1.5 uA | RESULT_RETENTION | CI, ff |
-| active power at 50 MHz over the MAC cycles | <= 600 uW | RESULT_POWER | CI, tt |
-| whole macro: pattern and MAC code errors after trim | 0 | RESULT_WHOLE | CI, five corners |
-| buffer phase margin with the ladder load | >= 45 deg | RESULT_PM | CI, five corners |
+| write failures, 200 mismatch samples, ctrl's wordline (2.05 to 2.11 ns at ss) | 0 | 0 (flip 0.17 to 0.27 ns) | CI, ss |
+| upsets of the 30 unselected cells, same samples | 0 | 0 | CI, ss |
+| write failures at 1.0 V (stretch) | 0 | 0 (flip 0.21 to 0.36 ns) | CI, ss at 1.0 V |
+| NBL undershoot, both polarities, NGND and BST from ctrl | -250 to -100 mV | -193.5 to -151.2 mV (worst -151.2 at sf) | CI, five corners |
+| smallest MAC level step | >= 50 mV | 68.1 mV at ss to 90.9 mV at fs (77.9 at tt) | CI, five corners |
+| MAC-and-convert time (last code change after the CLK rise) | <= 20 ns | 10.9 to 12.0 ns (worst ss) | CI, five corners |
+| code errors for MAC 0 to 7 after the trim search, slice | 0 | 0 at every corner, TRIM 100b chosen | CI, five corners |
+| wake-up, PD release to the ladder within 10 mV | <= 200 ns | 105.9 to 169.8 ns (worst ss) | CI, five corners |
+| retained bits lost across power-down and a reset | 0 | 0 | CI, five corners |
+| retention current, macro and sequencer cells in power-down | <= 1.5 uA | 3.66 uA, not met (listed) | CI, ff |
+| active power at 50 MHz over the MAC cycles | <= 600 uW | 670 uW, not met (listed) | CI, tt |
+| whole macro: pattern and MAC code errors after trim | 0 | 0 at tt, ss, sf, fs; no figure at ff (simulator stop, listed) | CI, five corners |
+| buffer phase margin with the ladder load | >= 45 deg | 63.9 deg at ff to 74.0 deg at ss (71.4 at sf) | CI at tt, ss, ff, fs; sim at sf after the bench left KLU |
 | model rows, logic bench and flow | | not built | |
 
 At tt the slice (mac bench, CI) gives these levels and margins to the taps at the strobe, with TRIM at 100b:
 
-RESULT_LEVELS
+| MAC | level (V) | code | below its own tap (mV) | above the next tap (mV) |
+|---|---|---|---|---|
+| 0 | 1.1884 | 0 | | 62.1 |
+| 1 | 1.1053 | 1 | 20.9 | 53.6 |
+| 2 | 1.0235 | 2 | 28.2 | 46.4 |
+| 3 | 0.9424 | 3 | 34.7 | 39.9 |
+| 4 | 0.8616 | 4 | 40.7 | 33.8 |
+| 5 | 0.7816 | 5 | 46.0 | 28.6 |
+| 6 | 0.7023 | 6 | 50.5 | 24.2 |
+| 7 | 0.6244 | 7 | 53.5 | |
+
+The margins lean from one side to the other because the ladder's span is short of the levels' by the precharge
+pedestal (9.4 mV) at the top and the replica error (14.6 mV) at the bottom, and the default trim code moves the
+levels by about a quarter step instead of half. All three stand in signoff/pending. At ff the smallest margin is
+0.7 mV, with no code error.
 
 The whole bench at tt writes the pattern during wake-up, waits for READY, runs the trim search on converter A and
-then CSEL 0, 7, 1, 2, 3, and reads back every written cell: RESULT_WHOLECODES.
+then CSEL 0, 7, 1, 2, 3, and reads back every written cell: 0 at tt, ss, sf, fs; no figure at ff (simulator stop, listed)CODES.
 
 ## Use
 
@@ -72,7 +86,7 @@ bash .ci/run        # the tests: installs what it needs, then make check (pytest
 
 `make check` runs the same tests on a machine that has everything installed. `make typ VDD=1.2 TEMP=27`,
 `make mc CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff TEMP=85` and `make wake` run single benches through
-`signoff sim`. The whole bench takes about an hour of one core at tt, so `make typ` is slow.
+`signoff sim`. The whole bench takes about 15 to 25 minutes of one core, so `make typ` is slow.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, so the design is not
@@ -94,7 +108,7 @@ PDK_ROOT (default /opt/pdk).
 | comparator | one comparator on a slow ramp, and a flash's seven on a shared precharged node | offset_mv, decision_ns, kick_mv, memory_mv, tail_mv |
 
 Benches use TSTEP 200 ps (50 ps for write and nbl) with the step left to the simulator, one ngspice thread, the KLU
-solver and rshunt=1e12. CPU time of each bench in the last CI run: RESULT_TIMES.
+solver and rshunt=1e12. CPU time of each bench in the last CI run: write 5035 s over 400 runs, wake 10447 s over 5, whole 4131 s over 5, trim 2879 s over 5, mac 2769 s over 5, retention 206 s, nbl 56 s, buffer 23 s; the whole CI run took 49 minutes on 8 cores.
 
 ## Layout of the project
 
