@@ -56,3 +56,18 @@ ctrl: a 4.2 ns wordline at ss
   Driven from ctrl, the write bench's wordline lasted 4.1 to 4.5 ns at ss against the 2 ns that the write row is
   specified with. The pulse now ends at T17, one short delay stage after the NGND tap, and the T05 to T15 stage was
   shortened, which gave 2.05 to 2.11 ns at ss and 0.86 ns at ff (the cell flips in 0.1 ns there).
+
+Buffer bench: no loop gain at sf with KLU
+  With the KLU solver chosen for every bench, the buffer's AC analysis at sf came out at -117 dB of loop gain and
+  no unity-gain crossing, while Sparse 1.3 gives 54.6 dB and 71.4 degrees on the same deck. The buffer bench now
+  selects Sparse 1.3 itself. The transient benches keep KLU, whose slice levels matched Sparse 1.3 within 0.05 mV
+  at tt.
+
+Whole bench at ff: simulator stop
+  At ff the whole bench stopped at 245 ns with "time reversal in Icarus Shim VPI": ngspice stepped back in time
+  after the d_cosim sequencer had advanced. The row has no figure at ff and stays listed. The cause in the bench's
+  step control (reltol 1e-3, xtrtol 7) is not found yet.
+
+Active power: 670 uW at tt
+  The first whole run gave 670 uW against 600 uW. The preamp rework doubled each preamp's tail to 8 uA, and the
+  fourteen preamp copies that load the replica and the timing bitline draw as much as the fourteen real ones.
