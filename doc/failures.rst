@@ -71,3 +71,13 @@ Whole bench at ff: simulator stop
 Active power: 670 uW at tt
   The first whole run gave 670 uW against 600 uW. The preamp rework doubled each preamp's tail to 8 uA, and the
   fourteen preamp copies that load the replica and the timing bitline draw as much as the fourteen real ones.
+
+Write and nbl benches: operating point failed with ctrl in them
+  Left free, the operating point failed in 9 of 20 write samples at 1.08 V and 8 of 20 at 1.0 V (ss), and the
+  failing runs traced to ctrl's RC delay lines (an ideal resistor in their place converged). Both benches now start
+  the delay-line nodes and ctrl's two input flops at their clock-low idle values, after which 40 of 40 runs passed.
+
+Comparator at ss: slower decision after the preamp rework
+  Lowering the preamp loads to 24 kOhm to remove the cycle-to-cycle memory cut the preamp gain from about 4.2 to 2.2,
+  so the latch decides in 0.576 ns at ss (budget 0.5 ns) and kicks the input by 2.08 mV (budget 2 mV). Both are
+  still open.
