@@ -26,9 +26,12 @@ build/rtl/seq_cells.sp: rtl/seq.sv rtl/seq_synth.tcl rtl/seq_spice.py
 typ: rtl
 	signoff sim $(CONFIG) whole --corner tt --samples 0 $(AT_FLAG)
 
+SAMPLES ?= 20
+
 mc: rtl
-	signoff sim $(CONFIG) write --corner $(CORNER) --samples 20 $(AT_FLAG)
-	signoff sim $(CONFIG) comparator --corner $(CORNER) --samples 20 $(AT_FLAG)
+	signoff sim $(CONFIG) write mac comparator --corner $(CORNER) --samples $(SAMPLES) --out build/mc $(AT_FLAG)
+	python3 -m finmac.mcstats --corner $(CORNER) --write build/mc/spec/write --mac build/mc/spec/mac \
+	  --comparator build/mc/spec/comparator
 
 trim: rtl
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 $(AT_FLAG)
@@ -46,3 +49,5 @@ clean:
 	rm -rf build
 
 check: test signoff
+
+include mk/logic.mk

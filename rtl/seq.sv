@@ -2,6 +2,7 @@
 // PD is sampled at CLK rises by a two-stage synchroniser whose second stage is EN, so EN follows the inverse of PD as a
 // level once RST_N is high, and a reset pulse or a power-up with PD already low still brings EN up. A counter restarts at every rise of EN and raises
 // READY after READY_CYCLES clocks, which covers the charge sharing of the replica hold capacitor and the ladder's settling.
+// READY falls at the same rise as EN.
 `timescale 1ns / 1ps
 
 module seq #(
@@ -34,7 +35,8 @@ module seq #(
         if (!rst_n) begin
             count <= '0;
             ready <= 1'b0;
-        end else if (!en) begin
+        end else if (!en || pd_meta) begin
+            // pd_meta high means EN falls at this rise, so READY falls with it and is never high while EN is low
             count <= '0;
             ready <= 1'b0;
         end else if (count == COUNT_BITS'(READY_CYCLES - 1)) begin
