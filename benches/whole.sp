@@ -1,8 +1,10 @@
-* whole: the macro with its sequencer, every input pin held by the host, stepped by finmac.wholebench
+* whole: the macro with its synthesised sequencer, every input pin held by the host, stepped by finmac.wholebench
 .include $ROOT/benches/host.sp
 .include $ROOT/ip/flash.sp
 .include $ROOT/ip/array.sp
 .include $ROOT/ip/finmac.sp
+.include $ROOT/build/rtl/seq_cells.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 VDD VDD 0 {vdd}
 * the host's drivers and loads have a supply of their own, so i(vdd) is the macro's alone
@@ -16,15 +18,8 @@ XDRSTN rstn_host RST_N VHOST 0 hostdrv
 VPD pd_host 0 {vdd}
 XDPD pd_host PD VHOST 0 hostdrv
 
-* sequencer in Icarus; its outputs reach the macro through CMOS output stages
-ASEQIN [CLK RST_N PD] [clk_d rstn_d pd_d] seqin
-.model seqin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-ASEQ [clk_d rstn_d pd_d] [en_d ready_d] seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"] delay=10p
-ASEQOUT [en_d ready_d] [en_seq ready_seq] seqout
-.model seqout dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-XDEN en_seq EN VDD 0 seqdrv
-XDREADY ready_seq READY VDD 0 seqdrv
+* sequencer as synthesised onto sg13g2_stdcell, driving EN and READY itself
+XSEQ CLK RST_N PD EN READY VDD 0 seq
 XLREADY READY VHOST 0 hostload
 
 VACT0 act0_host 0 0
