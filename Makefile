@@ -42,7 +42,7 @@ wake: rtl
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
 
 clean:
@@ -51,3 +51,4 @@ clean:
 check: test signoff
 
 include mk/logic.mk
+include mk/layout.mk

@@ -29,7 +29,18 @@ XDZERO zero_host d0 vdd 0 hostdrv
 XRBIAS vdd vbn 0 rppd w=0.5u l=90.4u b=0 $ 46 kohm, about 16 uA at tt as in the buffer
 XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 
+* boost off (boost=0)
+* The columns' BST then comes from a host driver held high in place of ctrl's, so the boost capacitor
+* never couples and NEG is left at 0 V, floating once NGND has fallen. ctrl's own BST output is unloaded.
+* The host level is written with {boost} because .if takes no braces and signoff looks for them.
+.param boost=1
+.if (boost > 0.5)
 Xctrl clk en we vbn preb win smp stb wpl wen ngnd bst ena enab vdd 0 ctrl
+.else
+Xctrl clk en we vbn preb win smp stb wpl wen ngnd bst_ctrl ena enab vdd 0 ctrl
+Vbst bst_host 0 {(1 - boost) * vdd}
+XDBST bst_host bst vdd 0 hostdrv
+.endif
 * idle state before the first clock rise
 * Left free, the delay line's RC nodes made the operating point fail in about half the mismatch
 * samples, so they start at their clock-low values. The input flops start at 0, as after a MAC cycle.
@@ -155,12 +166,75 @@ if wwlrise gt 0
 end
 
 * stored states at the end
+* The node names are written out, so that the extracted column's flattened names replace them.
+meas tran q1_0 find v(xcolumn1.xcell0.q) at=10.4n > /dev/null
+meas tran qb1_0 find v(xcolumn1.xcell0.qb) at=10.4n > /dev/null
+meas tran q1_1 find v(xcolumn1.xcell1.q) at=10.4n > /dev/null
+meas tran qb1_1 find v(xcolumn1.xcell1.qb) at=10.4n > /dev/null
+meas tran q1_2 find v(xcolumn1.xcell2.q) at=10.4n > /dev/null
+meas tran qb1_2 find v(xcolumn1.xcell2.qb) at=10.4n > /dev/null
+meas tran q1_3 find v(xcolumn1.xcell3.q) at=10.4n > /dev/null
+meas tran qb1_3 find v(xcolumn1.xcell3.qb) at=10.4n > /dev/null
+meas tran q1_4 find v(xcolumn1.xcell4.q) at=10.4n > /dev/null
+meas tran qb1_4 find v(xcolumn1.xcell4.qb) at=10.4n > /dev/null
+meas tran q1_5 find v(xcolumn1.xcell5.q) at=10.4n > /dev/null
+meas tran qb1_5 find v(xcolumn1.xcell5.qb) at=10.4n > /dev/null
+meas tran q1_6 find v(xcolumn1.xcell6.q) at=10.4n > /dev/null
+meas tran qb1_6 find v(xcolumn1.xcell6.qb) at=10.4n > /dev/null
+meas tran q1_7 find v(xcolumn1.xcell7.q) at=10.4n > /dev/null
+meas tran qb1_7 find v(xcolumn1.xcell7.qb) at=10.4n > /dev/null
+meas tran q1_8 find v(xcolumn1.xcell8.q) at=10.4n > /dev/null
+meas tran qb1_8 find v(xcolumn1.xcell8.qb) at=10.4n > /dev/null
+meas tran q1_9 find v(xcolumn1.xcell9.q) at=10.4n > /dev/null
+meas tran qb1_9 find v(xcolumn1.xcell9.qb) at=10.4n > /dev/null
+meas tran q1_10 find v(xcolumn1.xcell10.q) at=10.4n > /dev/null
+meas tran qb1_10 find v(xcolumn1.xcell10.qb) at=10.4n > /dev/null
+meas tran q1_11 find v(xcolumn1.xcell11.q) at=10.4n > /dev/null
+meas tran qb1_11 find v(xcolumn1.xcell11.qb) at=10.4n > /dev/null
+meas tran q1_12 find v(xcolumn1.xcell12.q) at=10.4n > /dev/null
+meas tran qb1_12 find v(xcolumn1.xcell12.qb) at=10.4n > /dev/null
+meas tran q1_13 find v(xcolumn1.xcell13.q) at=10.4n > /dev/null
+meas tran qb1_13 find v(xcolumn1.xcell13.qb) at=10.4n > /dev/null
+meas tran q1_14 find v(xcolumn1.xcell14.q) at=10.4n > /dev/null
+meas tran qb1_14 find v(xcolumn1.xcell14.qb) at=10.4n > /dev/null
+meas tran q1_15 find v(xcolumn1.xcell15.q) at=10.4n > /dev/null
+meas tran qb1_15 find v(xcolumn1.xcell15.qb) at=10.4n > /dev/null
+meas tran q0_0 find v(xcolumn0.xcell0.q) at=10.4n > /dev/null
+meas tran qb0_0 find v(xcolumn0.xcell0.qb) at=10.4n > /dev/null
+meas tran q0_1 find v(xcolumn0.xcell1.q) at=10.4n > /dev/null
+meas tran qb0_1 find v(xcolumn0.xcell1.qb) at=10.4n > /dev/null
+meas tran q0_2 find v(xcolumn0.xcell2.q) at=10.4n > /dev/null
+meas tran qb0_2 find v(xcolumn0.xcell2.qb) at=10.4n > /dev/null
+meas tran q0_3 find v(xcolumn0.xcell3.q) at=10.4n > /dev/null
+meas tran qb0_3 find v(xcolumn0.xcell3.qb) at=10.4n > /dev/null
+meas tran q0_4 find v(xcolumn0.xcell4.q) at=10.4n > /dev/null
+meas tran qb0_4 find v(xcolumn0.xcell4.qb) at=10.4n > /dev/null
+meas tran q0_5 find v(xcolumn0.xcell5.q) at=10.4n > /dev/null
+meas tran qb0_5 find v(xcolumn0.xcell5.qb) at=10.4n > /dev/null
+meas tran q0_6 find v(xcolumn0.xcell6.q) at=10.4n > /dev/null
+meas tran qb0_6 find v(xcolumn0.xcell6.qb) at=10.4n > /dev/null
+meas tran q0_7 find v(xcolumn0.xcell7.q) at=10.4n > /dev/null
+meas tran qb0_7 find v(xcolumn0.xcell7.qb) at=10.4n > /dev/null
+meas tran q0_8 find v(xcolumn0.xcell8.q) at=10.4n > /dev/null
+meas tran qb0_8 find v(xcolumn0.xcell8.qb) at=10.4n > /dev/null
+meas tran q0_9 find v(xcolumn0.xcell9.q) at=10.4n > /dev/null
+meas tran qb0_9 find v(xcolumn0.xcell9.qb) at=10.4n > /dev/null
+meas tran q0_10 find v(xcolumn0.xcell10.q) at=10.4n > /dev/null
+meas tran qb0_10 find v(xcolumn0.xcell10.qb) at=10.4n > /dev/null
+meas tran q0_11 find v(xcolumn0.xcell11.q) at=10.4n > /dev/null
+meas tran qb0_11 find v(xcolumn0.xcell11.qb) at=10.4n > /dev/null
+meas tran q0_12 find v(xcolumn0.xcell12.q) at=10.4n > /dev/null
+meas tran qb0_12 find v(xcolumn0.xcell12.qb) at=10.4n > /dev/null
+meas tran q0_13 find v(xcolumn0.xcell13.q) at=10.4n > /dev/null
+meas tran qb0_13 find v(xcolumn0.xcell13.qb) at=10.4n > /dev/null
+meas tran q0_14 find v(xcolumn0.xcell14.q) at=10.4n > /dev/null
+meas tran qb0_14 find v(xcolumn0.xcell14.qb) at=10.4n > /dev/null
+meas tran q0_15 find v(xcolumn0.xcell15.q) at=10.4n > /dev/null
+meas tran qb0_15 find v(xcolumn0.xcell15.qb) at=10.4n > /dev/null
 * A cell counts as read only with q and qb at least half a supply apart.
 foreach column 1 0
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran q find v(xcolumn{$column}.xcell{$row}.q) at=10.4n > /dev/null
-    meas tran qb find v(xcolumn{$column}.xcell{$row}.qb) at=10.4n > /dev/null
-    let state = q - qb
+    let state = q{$column}_{$row} - qb{$column}_{$row}
     if $row = 7
       let expected = $column
     else

@@ -81,3 +81,14 @@ Comparator at ss: slower decision after the preamp rework
   Lowering the preamp loads to 24 kOhm to remove the cycle-to-cycle memory cut the preamp gain from about 4.2 to 2.2,
   so the latch decides in 0.576 ns at ss (budget 0.5 ns) and kicks the input by 2.08 mV (budget 2 mV). Both are
   still open.
+
+Whole bench at ff: time reversal in the co-simulated sequencer
+  At ff the whole bench stopped at 245 ns with "time reversal in Icarus Shim VPI". ngspice's d_cosim cannot take
+  back a time step, and a step that the analog solver rejected after Icarus had advanced left the two 1.5 ps
+  apart. The whole bench now holds the sequencer as synthesised onto sg13g2_stdcell, as transistors, which also
+  puts its own drive and leakage on the macro's supply. The ff run then gave 0 errors.
+
+Sequencer: READY high for one clock after EN fell
+  The sequencer's testbench found that READY was cleared only at the rise after EN fell, so READY stayed high for
+  one clock with the ladder already off, and a PD rise in the eighth settling clock gave a one-cycle READY pulse.
+  The counter now also clears while the synchroniser holds PD, so READY falls at the same rise as EN.

@@ -5,6 +5,7 @@ stopped 3 ns before a CLK rise, so each cycle's inputs are in place from then un
 at that same stop, 18 ns after the previous CLK rise, where they are valid.
 """
 import os
+import re
 from pathlib import Path
 
 from finmac.session import Session
@@ -27,14 +28,38 @@ def environment():
         raise SystemExit(f"error: {missing.args[0]} is not set; run this bench through signoff") from None
 
 
+INCLUDE = re.compile(r"^\.include \$ROOT/(benches/\S+\.sp)\s*$", re.M)
+CELL_NODE = re.compile(r"\b(xcell\d+)\.(qb|q|read)\b")
+
+
+def extracted_column(netlist):
+    """True where the netlist holds the drawn column, whose bitcells are flattened by the extraction."""
+    return "xcell0_q" in Path(netlist).read_text()
+
+
+def cell_node(name, extracted):
+    """A bitcell node as the netlist names it: xcell3.q on the schematic, xcell3_q once extracted."""
+    return CELL_NODE.sub(r"\1_\2", name) if extracted else name
+
+
+def deck_body(body, root, extracted):
+    """The bench text with $ROOT filled in; with an extracted column the bench's own includes are inlined and
+    their bitcell nodes renamed, since no tool rewrites a deck that a command bench writes itself."""
+    if extracted:
+        body = INCLUDE.sub(lambda found: deck_body((root / found[1]).read_text(), root, True), body)
+        body = cell_node(body, True)
+    return body.replace("$ROOT", str(root))
+
+
 class Host:
     def __init__(self, body, cycles, env, name, options=()):
         self.vdd = env["vdd"]
         self.cycle = 0
         root = Path.cwd()
         deck = Path(env["folder"]) / f"{name}.sp"
+        self.extracted = extracted_column(env["netlist"])
         deck.write_text(f"* {name} bench, stepped by the host\n.include {env['header']}\n.include {env['netlist']}\n"
-                        + body.replace("$ROOT", str(root)) + "\n.end\n")
+                        + deck_body(body, root, self.extracted) + "\n.end\n")
         self.session = Session(deck.name, env["folder"])
         self.stop_ns = FIRST_RISE_NS + PERIOD_NS * (cycles + 1)
         self.session.start("200p", f"{self.stop_ns}n", f"{self.setup_time(0)}n", *options)

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from finmac import trim
-from finmac.host import Host, environment
+from finmac.host import Host, cell_node, environment
 from finmac.session import SimulationError
 
 ROWS = 16
@@ -79,7 +79,7 @@ def main():
         host.session.command(f"meas tran idd avg i(vdd) from={host.setup_time(first)}n "
                                        f"to={host.setup_time(first + len(SELECTS))}n")
         idd = host.session.scalar("idd")
-        stored = host.session.last(*(f"v(xtop.xarray.xc{column}.xcell{row}.q)"
+        stored = host.session.last(*(cell_node(f"v(xtop.xarray.xc{column}.xcell{row}.q)", host.extracted)
                                      for column in range(ROWS) for row in range(WRITTEN_ROWS)))
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)

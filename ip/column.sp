@@ -23,10 +23,4 @@ Xcell15 WWL15 RWL15 wbl wblb RBL VDD VSS bitcell
 Xwrite D WEN NGND BST wbl wblb VDD VSS nbl
 Xprecharge PREB RBL VDD precharge
 
-* estimated wire loads
-* 16 cells of 3 um height plus 8 um to the periphery, metal2 at about 0.18 fF/um with neighbours
-Cwire_rbl RBL VSS 10f
-Cwire_wbl wbl VSS 10f
-Cwire_wblb wblb VSS 10f
-
 .ends column

@@ -26,7 +26,7 @@ XR8 IDLE8 VSS VSS VSS sg13_lv_nmos w=0.4u l=3u
 
 * bitline precharge and wire
 XPRE PREB NODE VDD precharge
-Cwire_rbl NODE VSS 10f $ the column's RBL estimate
+Cwire_rbl NODE VSS 12.7f $ the drawn column's RBL wiring, extracted
 
 * mux on input 0
 XMUX NODE VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS CONV VDD VSS mux
