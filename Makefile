@@ -4,11 +4,9 @@ export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-AT := $(strip $(if $(VDD),vdd=$(VDD))$(if $(and $(VDD),$(TEMP)),$(comma))$(if $(TEMP),temp=$(TEMP)))
-comma := ,
-AT_FLAG := $(if $(AT),--at $(AT))
+AT_FLAG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl typ mc trim wake test signoff check clean
+.PHONY: all rtl typ mc trim wake writesweep test signoff check clean
 
 all: rtl
 
@@ -38,6 +36,11 @@ trim: rtl
 
 wake: rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 $(AT_FLAG)
+
+# write flip time and failures against supply, boost on and off
+writesweep:
+	python3 tools/write_sweep.py --samples $(SAMPLES) --out build/writesweep
+	python3 -m tools.plot_write_sweep build/writesweep/write_sweep.csv --out doc/write_sweep.png
 
 test:
 	python3 -m pytest -q tests

@@ -22,6 +22,8 @@
 VDD VDD 0 {vdd}
 
 * host: 50 MHz clock rising at 5 ns + 20 ns n, enabled from the start, no writes, TRIM at 100b
+* The trim bits are parameters, so a run can sweep the code (--at trim2=0).
+.param trim0=0 trim1=0 trim2=1
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VDD 0 hostdrv
 VEN en_host 0 {vdd}
@@ -34,9 +36,9 @@ VWROW3 wrow3_host 0 0
 XDWROW3 wrow3_host WROW3 VDD 0 hostdrv
 VWROWX wrowx_host 0 0
 XDWROWX wrowx_host WROWX VDD 0 hostdrv
-VTRIM0 trim0_host 0 0
-VTRIM1 trim1_host 0 0
-VTRIM2 trim2_host 0 {vdd}
+VTRIM0 trim0_host 0 {trim0*vdd}
+VTRIM1 trim1_host 0 {trim1*vdd}
+VTRIM2 trim2_host 0 {trim2*vdd}
 XDTRIM0 trim0_host TRIM0 VDD 0 hostdrv
 XDTRIM1 trim1_host TRIM1 VDD 0 hostdrv
 XDTRIM2 trim2_host TRIM2 VDD 0 hostdrv

@@ -32,6 +32,7 @@ XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 * boost off (boost=0)
 * The columns' BST then comes from a host driver held high in place of ctrl's, so the boost capacitor
 * never couples and NEG is left at 0 V, floating once NGND has fallen. ctrl's own BST output is unloaded.
+* The added driver shifts the mismatch draws, so a sample with the boost off is not that sample with it on.
 * The host level is written with {boost} because .if takes no braces and signoff looks for them.
 .param boost=1
 .if (boost > 0.5)

@@ -92,3 +92,23 @@ Sequencer: READY high for one clock after EN fell
   The sequencer's testbench found that READY was cleared only at the rise after EN fell, so READY stayed high for
   one clock with the ladder already off, and a PD rise in the eighth settling clock gave a one-cycle READY pulse.
   The counter now also clears while the synchroniser holds PD, so READY falls at the same rise as EN.
+
+Retention bench: bitcell nodes below the array under extraction
+  With the drawn column in the macro's benches, the retention deck stopped with an .ic syntax error. The extraction
+  flattens each bitcell, so xfinmac.xarray.xc0.xcell0.q becomes xfinmac.xarray.xc0.xcell0_q, and signoff renames
+  only the nodes of column instances placed in the deck itself. The retention deck now runs through
+  finmac/deckbench.py, which renames the nodes once the netlist holds the extracted column, as the whole and trim
+  benches do for their own decks.
+
+Active power: 670 uW at tt
+  The preamps and their copies in the two rblload cells drew about 270 uW, at 8 uA each. A split-supply probe of
+  the tt slice gave ctrl 132 uA (60 of them in the timing bitline's rblload), flash A 87, replica 71, ladder 56 and
+  buffer 40. The preamp tail went to 6 uA and then 5 uA, with the loads raised to 38 kOhm so the output swing and
+  gain stay as they were. The whole bench gave 627 uW at 6 uA. At 5 uA the comparator at ss decides in 0.564 ns and
+  kicks the shared input by 1.1 mV (0.576 ns and 2.1 mV at 8 uA), and its cycle-to-cycle memory is 1.0 mV.
+
+Retention current: 3.64 uA at ff
+  At ff, 85 C, a read device with its gate at VDD leaks about 6.5 nA through its 1.2 um2 gate, so every cell that
+  holds a one draws about 8.6 nA against 2 nA for a zero, and the checkerboard array alone draws about 1.5 uA. A
+  comparator in power-down draws 41 nA, mostly through its wide output and strobe devices. The timing bitline's
+  twelve always-on read gates now follow ENA and fall in power-down, which took the macro from 3.64 uA to 3.44 uA.

@@ -96,30 +96,32 @@ XPRO PREI PREB VDD VSS ctrl_buf
 * column's span near 0.45 VDD.
 XTBLOAD TBL PREB VBN VDD VSS rblload
 XTBWL VDD VSS WIN VSS TBRWL TBWWL VDD VSS wldrv
+* The read gates follow ENA, a held high level like a stored one, and fall in power-down, where a
+* gate at VDD would leak about 6 nA each at ff.
 XTBA1 TBL TBRWL TBM1 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR1 TBM1 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR1 TBM1 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA2 TBL TBRWL TBM2 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR2 TBM2 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR2 TBM2 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA3 TBL TBRWL TBM3 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR3 TBM3 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR3 TBM3 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA4 TBL TBRWL TBM4 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR4 TBM4 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR4 TBM4 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA5 TBL TBRWL TBM5 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR5 TBM5 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR5 TBM5 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA6 TBL TBRWL TBM6 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR6 TBM6 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR6 TBM6 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA7 TBL TBRWL TBM7 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR7 TBM7 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR7 TBM7 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA8 TBL TBRWL TBM8 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR8 TBM8 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR8 TBM8 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA9 TBL TBRWL TBM9 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR9 TBM9 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR9 TBM9 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA10 TBL TBRWL TBM10 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR10 TBM10 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR10 TBM10 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA11 TBL TBRWL TBM11 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR11 TBM11 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR11 TBM11 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTBA12 TBL TBRWL TBM12 VSS sg13_lv_nmos w=0.3u l=0.13u $ access device as in the bitcell
-XTBR12 TBM12 VDD VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
+XTBR12 TBM12 ENA VSS VSS sg13_lv_nmos w=0.4u l=3u $ read device as in the bitcell
 XTRIP TBL TRIP VDD VSS ctrl_inv
 XTRD TRIP TRIPD VDD VSS ctrl_delay rl=2u cw=3u
 

@@ -6,14 +6,16 @@
 XMS TOP ENB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 $ 16 fingers of 5u
 
 * segments
-* The first segment is 0.2u short, so it plus the switch equals one segment at tt.
-XR1 TOP TAP1 VSS rppd w=2u l=9.8u b=0 $ 1.30 kohm, wide for matching
-XR2 TAP1 TAP2 VSS rppd w=2u l=10u b=0 $ 1.33 kohm
-XR3 TAP2 TAP3 VSS rppd w=2u l=10u b=0
-XR4 TAP3 TAP4 VSS rppd w=2u l=10u b=0
-XR5 TAP4 TAP5 VSS rppd w=2u l=10u b=0
-XR6 TAP5 TAP6 VSS rppd w=2u l=10u b=0
-XR7 TAP6 VBOT VSS rppd w=2u l=10u b=0
+* The untrimmed converter input sits 24 to 49 mV above VDD by the strobe (precharge release and the
+* couplings after it), so the top segment is short by about 30 mV of a step and the other six are
+* longer, keeping the string's total at about 9.3 kohm. The switch takes the last 0.2u of the first.
+XR1 TOP TAP1 VSS rppd w=2u l=6.36u b=0 $ 0.85 kohm, wide for matching
+XR2 TAP1 TAP2 VSS rppd w=2u l=10.5u b=0 $ 1.40 kohm
+XR3 TAP2 TAP3 VSS rppd w=2u l=10.5u b=0
+XR4 TAP3 TAP4 VSS rppd w=2u l=10.5u b=0
+XR5 TAP4 TAP5 VSS rppd w=2u l=10.5u b=0
+XR6 TAP5 TAP6 VSS rppd w=2u l=10.5u b=0
+XR7 TAP6 VBOT VSS rppd w=2u l=10.5u b=0
 
 * tap decoupling
 * The two comparators on a tap (one in each flash) kick it by 1.8 mV at the

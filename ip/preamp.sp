@@ -8,13 +8,12 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=6u l=0.5u $ 3 um2, 3.2 mV pair offset
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=6u l=0.5u $ matches XM1
 
 * tail
-XM3 TAIL VBN VSS VSS sg13_lv_nmos w=1u l=2u $ bias unit, 4 uA
-XM4 TAIL VBN VSS VSS sg13_lv_nmos w=1u l=2u $ second unit, 8 uA in all
+XM3 TAIL VBN VSS VSS sg13_lv_nmos w=1.25u l=2u $ 1.25 bias units, 5 uA, for the active power
 
 * loads
 * After a low cycle the outputs must settle well within PRE, because they couple onto
 * the floating converter input through XM2. With the whole tail in one load, XM2 must
 * also stay saturated with INN at the precharge level plus its pedestal.
-XR1 VDD OUTN VSS rppd w=0.5u l=47u b=0 $ about 24 kOhm, 0.2 V at 8 uA, gain near 2.2
-XR2 VDD OUTP VSS rppd w=0.5u l=47u b=0 $ matches XR1
+XR1 VDD OUTN VSS rppd w=0.5u l=75.2u b=0 $ about 38 kOhm, 0.2 V at 5 uA, gain near 2.2
+XR2 VDD OUTP VSS rppd w=0.5u l=75.2u b=0 $ matches XR1
 .ends preamp
