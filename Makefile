@@ -25,9 +25,10 @@ typ: rtl
 	signoff sim $(CONFIG) whole --corner tt --samples 0 $(AT_FLAG)
 
 SAMPLES ?= 20
+JOBS ?= $(shell nproc)
 
 mc: rtl
-	signoff sim $(CONFIG) write mac comparator --corner $(CORNER) --samples $(SAMPLES) --out build/mc $(AT_FLAG)
+	signoff sim $(CONFIG) write mac comparator -j $(JOBS) --corner $(CORNER) --samples $(SAMPLES) --out build/mc $(AT_FLAG)
 	python3 -m finmac.mcstats --corner $(CORNER) --write build/mc/spec/write --mac build/mc/spec/mac \
 	  --comparator build/mc/spec/comparator
 

@@ -114,8 +114,11 @@ Cwire_rwl rwl7 0 12f
 
 .control
 set num_threads=1
-save v(vdd) v(wwl7) v(ngnd) v(bst) v(xcolumn1.wblb) v(xcolumn0.wbl)
+save v(vdd) v(wwl7) v(ngnd) v(bst) v(xcolumn1.wblb) v(xcolumn0.wbl) v(xcolumn1.xcell7.q)
 run
+
+* waveforms for the datasheet
+wrdata nbl.txt v(wwl7) v(ngnd) v(bst) v(xcolumn1.wblb) v(xcolumn1.xcell7.q)
 
 * lowest low bitline, WBLB in the write of 1, WBL in the write of 0
 meas tran low1 min v(xcolumn1.wblb) from=1n to=10.4n > /dev/null

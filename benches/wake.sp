@@ -98,6 +98,7 @@ set xtrtol=7
 tran 200p 790n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
+wrdata wake_pins.txt v(pd) v(rst_n) v(ready) v(vbot) v(tap6)
 wrdata wake.txt v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(xcol.xcell0.q) v(xcol.xcell1.q) v(xcol.xcell2.q) v(xcol.xcell3.q) v(xcol.xcell4.q) v(xcol.xcell5.q) v(xcol.xcell6.q) v(xcol.xcell7.q) v(xcol.xcell8.q) v(xcol.xcell9.q) v(xcol.xcell10.q) v(xcol.xcell11.q) v(xcol.xcell12.q) v(xcol.xcell13.q) v(xcol.xcell14.q) v(xcol.xcell15.q)
 meas tran ready_end find v(ready) at=788n
 

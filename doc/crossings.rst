@@ -335,3 +335,73 @@ Run cost
 
 With one ngspice thread, the write, nbl, comparator and buffer benches together took 68 to 85 s of wall time at
 each crossing (write alone 11 to 13 s), and mac 482 to 558 s. The five crossings took about 50 minutes of one core.
+
+On the circuit as it stands now
+-------------------------------
+
+After the runs above the preamp tail went from 8 uA to 5 uA, the ladder's top segment was graded, the timing
+bitline's read gates were tied to ENA and the column was drawn. We ran the mac slice and the comparator bench again
+at the five crossings, with the extracted column and the same commands (``signoff sim ... mac comparator``). Every
+row still holds, and the hot fast crossings no longer leave a level next to a tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - a
+     - b
+     - c
+     - d
+     - e
+   * - mac min_spacing_mv
+     - 67.88
+     - 63.92
+     - 86.14
+     - 69.72
+     - 71.08
+   * - mac cycle_ns
+     - 12.023
+     - 11.264
+     - 10.812
+     - 12.026
+     - 10.885
+   * - mac min_margin_mv (before trim)
+     - 17.46
+     - 25.24
+     - 24.00
+     - 16.17
+     - 26.79
+   * - mac replica_error_mv
+     - 16.28
+     - 2.35
+     - 19.81
+     - 17.07
+     - -0.43
+   * - mac kick_input_mv / pedestal_mv
+     - -10.9 / 11.0
+     - -8.8 / 6.9
+     - -4.4 / 7.2
+     - -11.6 / 12.0
+     - -6.2 / 7.8
+   * - comparator decision_ns
+     - 0.555
+     - 0.443
+     - 0.251
+     - 0.569
+     - 0.321
+   * - comparator kick_mv / memory_mv
+     - -1.90 / -1.23
+     - 0.38 / -1.23
+     - 1.58 / -3.22
+     - -1.81 / -0.59
+     - 1.21 / -6.97
+   * - comparator input capacitance (fF)
+     - 57.9 to 75.6
+     - 69.9 to 80.8
+     - 61.8 to 81.1
+     - 54.7 to 76.4
+     - 73.0 to 117.0
+
+Two budgets are still missed. The comparator decides in 0.555 and 0.569 ns at the slow crossings (budget 0.5 ns),
+and at e its cycle-to-cycle memory grew to 7.0 mV, since the 38 kOhm loads with wcs passives settle more slowly
+after a low cycle. Both stand in signoff/pending under the comparator budgets.
