@@ -29,7 +29,8 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
    * - DR-4: CSEL 0 to 3 leaves half of each converter's comparators unexercised
      - medium
      - the whole bench runs CSEL 0, 7, 1, 2, 3
-     - whole bench codes at five corners; planted fault on flash B (not written)
+     - whole bench codes at five corners; planted fault flashb_tap (flash B's fifth comparator on TAP4), which
+       the whole bench at tt catches (converter B read MAC 4 as 5 on a patched copy)
    * - DR-5: span errors (buffer offset, pedestal, load mismatch, bow) survive the common trim
      - high
      - buffer offset budget, dummy on the sample switch, the replica load built from the column path's own cells
@@ -37,7 +38,8 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
    * - DR-6: EN rose only on a PD falling edge, so a reset with PD low never raised READY
      - high
      - EN follows the synchronised PD level after reset, and the READY counter restarts at every rise of EN
-     - wake bench (RST_N pulsed with PD low): the ladder settled 115 ns after the reset at tt; logic bench (not built)
+     - wake bench (RST_N pulsed with PD low): the ladder settled 115 ns after the reset at tt; logic bench in
+       Icarus and Verilator (RST_N pulsed with PD high and low, 0 failures) and the Icarus reset test
    * - DR-7: PD during a write cut the wordline short
      - medium
      - PD is taken at a CLK rise and ctrl registers EN at the cycle start, so an open write always completes
@@ -74,7 +76,7 @@ Second review
    * - W-2: the retention row left out the sequencer's clock and leakage current
      - medium
      - CLK must stop low two cycles after PD rises; the retention bench holds the sequencer synthesised onto
-       sg13g2_stdcell as transistors (0.21 uA of the 3.43 uA at ff)
+       sg13g2_stdcell as transistors (0.20 uA of the 3.44 uA at ff)
      - retention bench at ff (row not met, listed)
    * - W-3: writes just after PD falls were lost without a sign to the host
      - medium
@@ -97,7 +99,9 @@ Review of the first circuit
      - high
      - a converter-input capacitor in the mux cell (copied in rblload, so the replica and the timing bitline see
        it) lengthens the window, and twelve stacks on the timing bitline end it at a span near 0.45·VDD; the slice
-       at tt gives steps of 77.9 to 83.1 mV and a replica 14.6 mV above the untrimmed level 7
+       at tt with the extracted column gives steps of 78.4 to 83.0 mV, every level 21.1 mV or more from both taps
+       before trim, and a replica 17.5 mV above the untrimmed level 7 (listed, as is ss at 16.1 mV against a
+       quarter step of 17.1 mV)
      - mac bench: every level, its margin to the two taps around it (min_margin_mv) and replica_error_mv, at five
        corners
    * - RV-2: NMOS inputs of the preamps and the buffer had no tail headroom with the lowest tap at ss, -40 C
@@ -108,13 +112,15 @@ Review of the first circuit
    * - RV-3: the precharge devices' release lifted the converter input by 15 to 35 mV, a span error against a
        ladder whose top is VDD
      - medium
-     - the precharge devices' gate edge was left as it is; the pedestal is 9.4 mV at tt in the slice, and grading
-       the top ladder segment to it is still open (listed)
+     - the precharge devices' gate edge was left as it is (pedestal 8.5 mV at tt in the slice); the untrimmed input
+       sits 24 to 49 mV above VDD by the strobe, so the ladder's top segment is short by 30 mV of a step, which
+       took the smallest tap margin at ff from 0.7 mV to 26.6 mV
      - mac bench pedestal_mv at five corners
    * - RV-4: the strobe kicked the converter input by 10 to 25 mV
      - medium
-     - kick-cancelling dummies driven by STB itself, preamp ahead of the latch; the comparator bench gives 0.8 mV
-       at tt and 2.1 mV at ss on a shared node, the tt slice 11 mV 0.25 ns after the STB rise (listed)
+     - kick-cancelling dummies driven by STB itself, preamp ahead of the latch; with the 5 uA preamp the
+       comparator bench gives 1.1 mV at ss on a shared node, the tt slice 10 mV 0.25 ns after the STB rise
+       (listed)
      - mac bench kick_input_mv; comparator bench kick_mv
    * - RV-5: rblload and preamp were used across files, so signoff could not build ctrl
      - high
@@ -126,5 +132,7 @@ Review of the first circuit
      - write and nbl benches at their corners
    * - RV-7: the write flip time (0.17 to 0.41 ns) against a 2 ns pulse did not show what the assist buys
      - low
-     - pending: a write sweep with and without the boost, plotted in the datasheet
-     - not run yet
+     - a write sweep with and without the boost (``make writesweep``): 0 failures from 1.0 V to 1.32 V at ss,
+       and the cell flips 0.10 to 0.31 ns after WWL rises, before NGND opens the ground switch, so the boost is a
+       reserve for a cell that is still unflipped about 1 ns into the pulse
+     - write sweep document and the datasheet's plot (schematic column, 20 samples a point)

@@ -1,0 +1,120 @@
+FINMAC datasheet
+================
+
+FINMAC is a compute-in-memory macro for an always-on vision sensor on IHP SG13G2. It holds a 16 x 16 array of 8T
+SRAM cells. In a MAC cycle every column sums the rows whose activation (ACT) is high and whose stored weight is 1
+on its own read bitline (RBL), as a drop of about one row step per row. Two 3-bit flash converters read one column
+of each half of the array (CSEL picks which) and give the MAC count, 0 to 7, once per 50 MHz clock. Writes use a
+negative-bitline (NBL) assist. With PD high the macro keeps its data and draws only leakage, and READY tells the
+host when the converters are valid again after PD falls.
+
+Circuits are hand-written SPICE on sg13_lv MOS, rppd resistors and cap_cmim capacitors, for 1.08 V to 1.32 V and
+-40 C to 85 C. The column (16 bitcells, the NBL write driver and the RBL precharge) is drawn; everything else is a
+schematic.
+
+How it works
+------------
+
+Each cycle starts with the precharge of every RBL, both converter inputs, the replica bitline and the timing
+bitline to VDD. The read wordlines of the active rows then open for a window (WIN). A cell that holds a 1 sinks the
+current of its read stack (an access device and a 3 um long read device), so a column with k such rows falls by
+about k times ΔV, where ΔV = I_stack · T_WIN / C_RBL. WIN ends when a timing bitline, a copy of the column's load
+discharged by twelve always-on read stacks, crosses the threshold of an inverter. A slow corner therefore lengthens
+the window as it weakens the read current, and an extracted load moves both alike.
+
+The seven thresholds come from one rppd ladder between VDD and VBOT. VBOT is the voltage of a replica bitline (seven
+always-on read stacks with the column's load) sampled on a hold capacitor and buffered, so tap j sits near
+VDD - j·ΔV at every corner. Each comparator is a static preamp ahead of a StrongARM latch, and a ones counter turns
+the seven decisions into the code, so one bubble costs one count. A three-bit trimdac on each converter input
+shifts every level by TRIM/8 of a step, which the host can use to cancel the offset left between the replica and
+the columns.
+
+In a write cycle the write wordline of the selected row opens for about 2 ns at ss. The column's NBL driver pulls
+the low write bitline to a node NEG, which a ground switch holds at 0 V until ctrl's NGND phase falls. The BST
+phase then falls 0.1 to 0.35 ns later and couples NEG, and with it the low bitline, about 150 mV below ground
+through a cap_cmim, while two cross-coupled PMOS keepers hold the other bitline high.
+
+Ports
+-----
+
+=========================  =====  =================================================================================
+Port                       Dir    Function
+=========================  =====  =================================================================================
+VDD, VSS                   power  1.08 V to 1.32 V; the array stays on VDD in power-down
+CLK                        in     50 MHz clock, one MAC or one write per cycle
+RST_N                      in     asynchronous reset of the sequencer, active low
+PD                         in     power-down with retention while high, taken at a CLK rise
+READY                      out    high once the ladder has settled after PD falls (nine clocks after EN rises)
+ACT[15:0]                  in     row activations; more than seven active rows give code 7 and leave the next
+                                  cycle clean
+CSEL[2:0]                  in     converter A reads column CSEL, converter B column 8 + CSEL
+WE, WROW[15:0], WDATA[15:0]  in   write cycle: WROW one-hot, WDATA the row's 16 bits; no MAC in a write cycle
+TRIM[2:0]                  in     common threshold trim, 100b is the centre
+QA[2:0], QB[2:0]           out    MAC codes of converters A and B
+=========================  =====  =================================================================================
+
+Timing
+------
+
+Inputs are held from 1 ns before CLK rises until 1 ns after it falls. CLK must run for two cycles after PD changes,
+and a write is accepted from the third CLK rise after PD falls.
+
+=======================  ==================================  ====================================================
+Event                    Time after CLK rises                Note
+=======================  ==================================  ====================================================
+precharge                0 to about 2 ns                     RBLs, converter inputs, replica and timing bitline
+WIN                      from about 2.1 ns until the timing  selected read wordlines, replica stacks, trimdacs
+                         bitline trips (about 4.5 ns)
+sample                   about 1 ns after WIN                replica shares charge with its hold capacitor
+STB                      CLK falls (10 ns)                   fourteen comparators decide
+codes valid              11.2 ns at tt, 12.0 ns at ss        limit 20 ns
+write wordline           from about 0.5 ns, 2.05 ns at ss    NGND falls about 1 ns after WWL rises at ss, BST
+                                                             0.35 ns later
+=======================  ==================================  ====================================================
+
+Power-down and wake-up
+----------------------
+
+PD is synchronised to CLK, and EN follows it as a level once RST_N is high. With EN low, ctrl holds the precharge on
+and every wordline and STB low, the buffer's bias and the ladder's top switch turn off, and the read gates of the
+timing bitline fall. A write under way when PD rises still completes. When PD falls, EN rises at the second CLK
+rise, the buffer biases, the hold capacitor converges from VDD over a few cycles, and READY rises nine clocks after
+EN. The host must wait for READY before it trusts a code, and CLK may stop low two cycles after PD rises.
+
+Results
+-------
+
+Each figure names its run and says where it comes from. "CI" is ``signoff run signoff/finmac.toml`` as .ci/run
+calls it (per-corner values in build/signoff/finmac/spec/table.md); "sim" is one ``signoff sim`` run of the bench
+at that corner. The column is the extracted layout in every bench that holds it, and the rest is schematic.
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+The MAC transfer of the slice at the five corners: the levels at the strobe (dots) and the seven thresholds
+(dashes), from the mac bench of the CI run (extracted column, schematic converters), made by
+``python3 -m tools.plot_transfer build/signoff/finmac/spec/mac``.
+
+.. image:: transfer.png
+
+The NBL write at tt: the write wordline, NGND, BST, the low write bitline (in mV) and the written cell, from the
+nbl bench of the CI run (extracted column), made by ``python3 -m tools.plot_waves``.
+
+.. image:: nbl_write.png
+
+The write flip time against supply with the boost and with it disabled, at ss and -40 C over 20 mismatch samples a
+point (schematic column), from ``make writesweep``. The cell flips 0.10 to 0.31 ns after the wordline rises, before
+NGND opens the ground switch, so the boost only serves a cell that is still unflipped about 1 ns into the pulse,
+and none of the 160 samples was. The table is in the write sweep document.
+
+.. image:: write_sweep.png
+
+The wake-up at tt from the PD release to READY, with VBOT and the lowest tap, from the wake bench of the CI run.
+
+.. image:: wake.png
+
+The drawn column, 10.8 um by 105.7 um, with the NBL driver and the precharge at the bottom.
+
+.. image:: column_layout.png
