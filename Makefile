@@ -6,7 +6,7 @@ VDD ?=
 TEMP ?=
 AT_FLAG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl typ mc trim wake writesweep test signoff check clean
+.PHONY: all rtl typ mc trim wake model writesweep test signoff check clean
 
 all: rtl
 
@@ -42,6 +42,10 @@ wake: rtl
 writesweep:
 	python3 tools/write_sweep.py --samples $(SAMPLES) --out build/writesweep
 	python3 -m tools.plot_write_sweep build/writesweep/write_sweep.csv --out doc/write_sweep.png
+
+# the error and noise model, fitted from its own block runs at one corner, nominal and two mismatch samples
+model: rtl
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 2 $(AT_FLAG)
 
 test:
 	python3 -m pytest -q tests

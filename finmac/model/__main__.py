@@ -1,0 +1,177 @@
+"""The model bench: block runs at the signoff corner, the mac slice beside them, then the model's figures."""
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from finmac import spacing
+from finmac import trim as product_trim
+from finmac.host import deck_body, environment, extracted_column
+from finmac.model import fit, law, runs
+from finmac.waves import WaveError
+
+SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7,x,0,1,2,3,4,5,6,7"
+STACKS = 40
+STACKS_PER_VOLTAGE = 4
+COPIES = 28
+SAMPLES = 1000
+
+
+def slice_deck(env):
+    """benches/mac.sp as signoff runs it: the cells come from the netlist, so its own includes of ip/ go."""
+    lines = Path("benches/mac.sp").read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if not re.match(r"\s*\.include\s+\.\./", line, re.I))
+    body = deck_body(body, Path.cwd(), extracted_column(env["netlist"]))
+    text = f"{lines[0]}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n"
+    path = Path(env["folder"]) / "mac.sp"
+    path.write_text(text)
+    return path
+
+
+def slice_spacing(env):
+    """Smallest level step of the slice (V), read by the product's spacing code from the mac deck's record."""
+    folder = Path(env["folder"])
+    waves = spacing.read_wrdata(folder / "mac.txt", spacing.SIGNALS)
+    cycles = spacing.read_cycles(waves, spacing.parse_schedule(SCHEDULE), env["vdd"])
+    errors, smallest, _, steps = spacing.judge(cycles)
+    return smallest, steps, errors
+
+
+def simulate(env, with_slice):
+    """Every block run, two ngspice runs at a time: the slice beside the blocks in turn."""
+    begun = time.time()
+    mac = runs.start_deck(slice_deck(env), env, "mac") if with_slice else None
+    try:
+        texts = {"reference": runs.run("benches/model/reference.sp", env, "reference")}
+        bottom = fit.reference(texts["reference"]).taps[-1]
+        texts["load"] = runs.run("benches/model/load.sp", env, "load", {"vbot": f"{bottom:.5f}"})
+        for name in ("stack", "trim", "offset", "noise"):
+            texts[name] = runs.run(f"benches/model/{name}.sp", env, name)
+    except (runs.BlockError, fit.FitError):
+        if mac:
+            runs.stop(mac)
+        raise
+    if mac:
+        texts["mac"] = runs.finish(mac, minutes=40)
+    return texts, time.time() - begun
+
+
+def main():
+    env = environment()
+    # The spacing row is judged on the nominal runs only, so a mismatch sample leaves the slice out.
+    with_slice = not os.environ.get("SIGNOFF_SEED")
+    try:
+        texts, seconds = simulate(env, with_slice)
+    except (runs.BlockError, fit.FitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return report(texts, env, seconds)
+
+
+def report(texts, env, seconds):
+    folder = Path(env["folder"])
+    try:
+        reference = fit.reference(texts["reference"])
+        stack = fit.stack(folder / "stack_iv.txt", texts["stack"], STACKS, STACKS_PER_VOLTAGE)
+        trimdac = fit.trim(texts["trim"])
+        load = fit.load(texts["load"])
+        offsets, resolution = fit.offsets(folder / "offset.txt", COPIES)
+        noise, gain = fit.noise(texts["noise"])
+        smallest_slice = slice_spacing(env) if "mac" in texts else None
+    except (runs.BlockError, fit.FitError, WaveError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    vdd = reference.supply
+    start = vdd + reference.pedestal
+    window = reference.window
+    column = lambda volts: np.interp(volts, load.voltage, load.column)
+    replica = lambda volts: np.interp(volts, load.voltage, load.replica)
+    no_trim = fit.Trim(trimdac.voltage, np.zeros_like(trimdac.bits), np.zeros_like(trimdac.edge))
+
+    # levels, every TRIM code
+    table = np.array([law.levels(code, start, window, stack, trimdac, column) for code in range(8)])
+    default = table[product_trim.CENTRE]
+    untrimmed = table[0]
+    steps = -np.diff(default)
+    smallest = float(steps.min())
+    step = float((untrimmed[0] - untrimmed[-1]) / 7)
+    plain_dv = float(stack.at(vdd) * window / column(vdd))
+
+    # replica and taps
+    replica_level = law.level(7, 0, start, window, stack, no_trim, replica)
+    taps_law = law.ladder(vdd, reference.taps[-1])
+    residual = reference.taps - taps_law
+    taps = law.ladder(vdd, reference.taps[-1], residual)
+    trim_step = float(np.mean(untrimmed - table[product_trim.CENTRE]) / product_trim.CENTRE)
+
+    # random terms
+    mismatch = stack.spread > 0
+    by_tap = offsets.reshape(law.TAPS, -1).mean(axis=1)
+    slow = fit.load(texts["load"], "load")
+    settling = np.max(np.abs(slow.column - load.column) / load.column)
+    # The replica, buffer and ladder are one draw per macro, and this run's draw is already in the taps.
+    spread = law.Spread(float(np.mean(offsets)), float(np.std(offsets, ddof=1)), noise, stack.spread)
+    expected = law.expected_errors(table, taps, step, spread)
+    after, before, chosen = law.monte_carlo(table, taps, step, spread, samples=SAMPLES)
+
+    bow = untrimmed - (untrimmed[0] - np.arange(8) * step)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"block runs and slice: {seconds:.0f} s wall, {cpu.ru_utime + cpu.ru_stime:.0f} s of ngspice CPU")
+    print(f"mismatch: {'on, the spreads come from this run' if mismatch else 'off in this run, so the offset and current spreads are nil'}")
+    print(f"i_stack_ua = {stack.at(vdd) * 1e6:.3f}")
+    print(f"i_stack_bottom_ua = {stack.at(taps[-1]) * 1e6:.3f}")
+    print(f"q_edge_fc = {stack.edge(vdd) * 1e15:.3f}")
+    print(f"t_win_ns = {window * 1e9:.4f}")
+    print(f"c_rbl_ff = {(column(vdd) - np.interp(vdd, load.voltage, load.converter)) * 1e15:.2f}")
+    print(f"c_converter_ff = {np.interp(vdd, load.voltage, load.converter) * 1e15:.2f}")
+    print(f"c_column_ff = {column(vdd) * 1e15:.2f} at VDD, {column(untrimmed[-1]) * 1e15:.2f} at level 7")
+    print(f"c_replica_ff = {replica(vdd) * 1e15:.2f} at VDD, {replica(untrimmed[-1]) * 1e15:.2f} at level 7")
+    print(f"c_column_1mhz_difference_pct = {settling * 100:.2f}")
+    print(f"dv_plain_mv = {plain_dv * 1e3:.2f}")
+    print(f"dv_mv = {step * 1e3:.2f}")
+    print(f"pedestal_mv = {reference.pedestal * 1e3:.2f}")
+    print("levels_v = " + " ".join(f"{value:.4f}" for value in default))
+    print("levels_untrimmed_v = " + " ".join(f"{value:.4f}" for value in untrimmed))
+    print("steps_mv = " + " ".join(f"{value * 1e3:.1f}" for value in steps))
+    print("bow_mv = " + " ".join(f"{value * 1e3:.1f}" for value in bow))
+    print(f"last_over_first = {steps[-1] / steps[0]:.3f}")
+    print("taps_v = " + " ".join(f"{value:.4f}" for value in taps))
+    print("tap_residual_mv = " + " ".join(f"{value * 1e3:.2f}" for value in residual))
+    print(f"replica_law_v = {replica_level:.4f}")
+    print(f"replica_evaluated_v = {reference.evaluated:.4f}")
+    print(f"replica_held_v = {reference.held:.4f}")
+    print(f"replica_error_mv = {(reference.taps[-1] - untrimmed[-1]) * 1e3:.2f}")
+    print(f"trim_step_mv = {trim_step * 1e3:.2f}")
+    print(f"trim_step_of_dv8 = {trim_step / (step / 8):.3f}")
+    print(f"offset_mean_mv = {spread.offset_mean * 1e3:.3f}")
+    print(f"offset_sigma_mv = {spread.offset_sigma * 1e3:.3f}")
+    print(f"offset_resolution_mv = {resolution * 1e3:.2f}")
+    print("offset_by_tap_mv = " + " ".join(f"{value * 1e3:.2f}" for value in by_tap))
+    print(f"noise_mv = {noise * 1e3:.4f} rms at the input, an estimate from .noise of the preamp alone")
+    print(f"preamp_gain = {gain:.3f}")
+    print(f"stack_sigma_pct = {stack.spread * 100:.3f}")
+    print(f"model_min_spacing_mv = {smallest * 1e3:.2f}")
+    if smallest_slice is None:
+        print("slice: not run in a mismatch sample, so this run gives no spacing_error_pct")
+    else:
+        slice_smallest, slice_steps, slice_errors = smallest_slice
+        print("slice_steps_mv = " + " ".join(f"{value * 1e3:.1f}" for value in slice_steps))
+        print(f"slice_errors = {slice_errors}")
+        print(f"slice_min_spacing_mv = {slice_smallest * 1e3:.2f}")
+        print(f"spacing_error_pct = {100 * abs(smallest - slice_smallest) / slice_smallest:.3f}")
+    print("expected_errors_pct = " + " ".join(f"{value * 100:.3g}" for value in expected))
+    print(f"decision_error_pct = {np.mean(expected) * 100:.4f}")
+    print("trim_codes_chosen = " + " ".join(str(count) for count in chosen))
+    print(f"code_error_pct = {after:.4f}")
+    print(f"untrimmed_error_pct = {before:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

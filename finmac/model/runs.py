@@ -1,0 +1,82 @@
+"""Block runs of the model: each deck under benches/model/ through the corner's header and the cells' netlist."""
+import re
+import subprocess
+from pathlib import Path
+
+from finmac.host import deck_body, extracted_column
+from finmac.session import ERROR
+
+DECKS = Path("benches/model")
+
+
+class BlockError(RuntimeError):
+    """A block run failed, or its output can't be read."""
+
+
+def compose(body, env, title, params=None, extracted=False):
+    """A deck: a title, the corner's header, the netlist, then the body with its parameters set.
+
+    With an extracted column the bench's own includes are inlined and its bitcell nodes renamed, as the host does.
+    """
+    lines = body.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BlockError(f"{title}: the deck has no title line")
+    text = "\n".join(line for line in lines[1:] if not re.match(r"\s*\.include\s+\.\./", line, re.I))
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(?im)^\.param\s+{name}\s*=.*$", f".param {name}={value}", text)
+        if count != 1:
+            raise BlockError(f"{title}: the deck has no single .param {name} to set")
+    text = deck_body(text, Path.cwd(), extracted)
+    text = re.sub(r"(?im)^\.end\s*\Z", "", text.rstrip())
+    return f"* {title}\n.include {env['header']}\n.include {env['netlist']}\n{text}\n.end\n"
+
+
+def start(deck, env, name, params=None):
+    """Write the deck into the run folder and start ngspice on it; finish() waits for it."""
+    folder = Path(env["folder"])
+    source = Path(deck)
+    if not source.is_file():
+        raise BlockError(f"{source}: no such deck")
+    path = folder / f"{name}.sp"
+    path.write_text(compose(source.read_text(), env, f"{name} at {env.get('corner', 'this corner')}", params,
+                            extracted_column(env["netlist"])))
+    return start_deck(path, env, name)
+
+
+def start_deck(path, env, name):
+    """Start ngspice on a deck already written into the run folder."""
+    log = open(Path(env["folder"]) / f"{name}.log", "w")
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", Path(path).name], cwd=env["folder"], stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return name, process, log
+
+
+def finish(started, minutes=30):
+    name, process, log = started
+    try:
+        process.wait(timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise BlockError(f"{name}: ngspice ran past {minutes} minutes") from None
+    finally:
+        log.close()
+    text = Path(log.name).read_text(errors="replace")
+    found = ERROR.search(text)
+    if found:
+        raise BlockError(f"{name}: ngspice: {found.string[found.start():].splitlines()[0][:160]}; see {log.name}")
+    if process.returncode:
+        raise BlockError(f"{name}: ngspice exit code {process.returncode}; see {log.name}")
+    return text
+
+
+def stop(started):
+    """End a run that is no longer wanted."""
+    name, process, log = started
+    process.kill()
+    process.wait()
+    log.close()
+
+
+def run(deck, env, name, params=None, minutes=30):
+    return finish(start(deck, env, name, params), minutes)
