@@ -31,6 +31,7 @@ XIDLE6 PREB RBL6 VDD precharge
 XIDLE7 PREB RBL7 VDD precharge
 XMUXA RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 0 0 0 VA VDD 0 mux
 XPREA PREB VA VDD precharge
+Cwire_va VA 0 15f $ mux to seven comparators, about 80 um of metal2, as rblload carries
 
 XWLCOPY VDD 0 WIN 0 WINC WWLC VDD 0 wldrv
 XTRIMA TRIM0 TRIM1 TRIM2 WINC VA VDD 0 trimdac

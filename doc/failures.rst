@@ -112,3 +112,14 @@ Retention current: 3.64 uA at ff
   holds a one draws about 8.6 nA against 2 nA for a zero, and the checkerboard array alone draws about 1.5 uA. A
   comparator in power-down draws 41 nA, mostly through its wide output and strobe devices. The timing bitline's
   twelve always-on read gates now follow ENA and fall in power-down, which took the macro from 3.64 uA to 3.44 uA.
+
+Replica load 4.7 % above the column path
+  The model's capacitance runs at tt gave 374.8 fF on the replica node against 358.1 fF on the column path
+  (budget 0.5 %), and the slice put VBOT 17.5 mV above the untrimmed level 7. rblload carried the converter input's
+  wire estimate (15 fF) while the converter inputs themselves had none. Both converter inputs of the macro, and the
+  slice's, now carry the same 15 fF estimate. The tt slice then gave a replica error of -3.5 mV, and every level
+  cleared both taps by 33.3 mV before trim.
+
+Model: the replica's hold level was read before it settled at ss
+  The model's reference deck read the sixth cycle, where the held level at ss still moved by 5.5 mV a cycle, and
+  the fit stopped on it. The deck now reads the tenth cycle.

@@ -37,6 +37,10 @@ XMUXB RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 CSEL0 CSEL1 CSEL2 VB VDD VSS
 XPREA PREB VA VDD precharge
 XPREB PREB VB VDD precharge
 
+* estimated wire, mux to seven comparators, about 80 um of metal2, as rblload carries
+Cwire_va VA VSS 15f
+Cwire_vb VB VSS 15f
+
 * window copy for the replica and trim stacks, so they see the row drivers' edges
 XWLCOPY VDD VSS WIN VSS WINC WWLC VDD VSS wldrv
 XTRIMA TRIM0 TRIM1 TRIM2 WINC VA VDD VSS trimdac

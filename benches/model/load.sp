@@ -33,6 +33,7 @@ XIDLE6 PREB RBL6 VDD precharge
 XIDLE7 PREB RBL7 VDD precharge
 XMUXA MIN0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 0 0 0 VA VDD 0 mux
 XPREA PREB VA VDD precharge
+Cwire_va VA 0 15f $ mux to seven comparators, as in the slice
 XTRIMA 0 0 VDD 0 VA VDD 0 trimdac
 XFLASHA VA TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VBOT 0 VBN QA0 QA1 QA2 VDD 0 flash
 XLOAD0 QA0 VDD 0 hostload
@@ -69,6 +70,8 @@ XREPLICA PREB 0 0 VBN VH VDD 0 replica
 
 .control
 set num_threads=1
+* KLU lost the AC operating point at ss with the converter-input wire in place; Sparse 1.3 holds it.
+option sparse
 op
 let supply = v(vdd)
 set top = "$&supply"

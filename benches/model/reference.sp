@@ -57,19 +57,19 @@ XLADDER ENAB VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD 0 ladder
 .control
 set num_threads=1
 * The hold capacitor and the ladder start near the plan's VBOT, and the hold capacitor
-* keeps about half of its error each cycle, so the sixth cycle, which is read, is
-* within about 1 mV of steady state.
-tran 200p 125n
+* keeps about half of its error each cycle, or more at ss, so the tenth cycle, which is
+* read, is within about 1 mV of steady state at every corner.
+tran 200p 205n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran window trig v(winc) val=half rise=6 targ v(winc) val=half fall=6
-meas tran twindow when v(win)=half rise=6
+meas tran window trig v(winc) val=half rise=10 targ v(winc) val=half fall=10
+meas tran twindow when v(win)=half rise=10
 let tpedestal = twindow - 0.05n
 meas tran start find v(xreplica.rbl) at=tpedestal
-meas tran tsample when v(smp)=half rise=6
+meas tran tsample when v(smp)=half rise=10
 let tbefore = tsample - 0.02n
 meas tran evaluated find v(xreplica.rbl) at=tbefore
-meas tran tstrobe when v(stb)=half rise=6
+meas tran tstrobe when v(stb)=half rise=10
 meas tran held find v(vh) at=tstrobe
 let tidle = tstrobe - 0.1n
 meas tran idle find v(idle) at=tidle

@@ -73,7 +73,22 @@ KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
 
 ## Mismatch at ss
 
-<!-- mc: see below -->
+`make mc CORNER=ss VDD=1.08 TEMP=-40 SAMPLES=10 JOBS=4` ran fixed-seed mismatch of the write, the mac slice and the
+comparator, on the circuit of commit 023d34a (extracted column, schematic converters), before the converter inputs
+got their 15 fF wire estimate. Ten samples each; the specification's 200-sample write run is a CI row.
+
+| Figure | Mean | Sigma |
+|---|---|---|
+| write flip time | 0.363 ns (slowest 0.487 ns, 0 failures) | 70 ps |
+| level 0 / 1 / 2 / 3 | 1.0635 / 0.9875 / 0.9099 / 0.8334 V | 1.2 / 3.9 / 5.9 / 8.6 mV |
+| level 4 / 5 / 6 / 7 | 0.7586 / 0.6839 / 0.6106 / 0.5420 V | 8.3 / 7.9 / 8.7 / 10.5 mV |
+| replica (VBOT) against the untrimmed level 7 | 17.5 mV | 9.1 mV |
+| smallest step | 68.1 mV (least 63.7 mV) | 1.9 mV |
+| comparator offset | -1.55 mV | 5.89 mV |
+
+The level sigma grows with the MAC value faster than seven independent stacks would give (about 5 mV at level 7),
+because the timing bitline's own stacks set the window for every level of a sample. The replica follows the same
+window, so part of that spread is common to the levels and the taps. doc/level_spread.png shows the samples.
 
 ## Benches
 
