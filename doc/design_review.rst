@@ -34,7 +34,8 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
    * - DR-5: span errors (buffer offset, pedestal, load mismatch, bow) survive the common trim
      - high
      - buffer offset budget, dummy on the sample switch, the replica load built from the column path's own cells
-     - trim bench errors_before and errors_after; model rows (not built)
+     - trim bench errors_before and errors_after; the model's span and bow terms and its code errors over 1,000
+       samples (model rows, met at tt, ff, sf and fs, no figure at ss, listed); planted fault replica_read_length
    * - DR-6: EN rose only on a PD falling edge, so a reset with PD low never raised READY
      - high
      - EN follows the synchronised PD level after reset, and the READY counter restarts at every rise of EN

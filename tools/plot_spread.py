@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from finmac.mcstats import StatsError, collect, sample_folders, spread  # noqa: E402
+from tools.plotting import finish  # noqa: E402
 
 
 def main(argv=None):
@@ -29,12 +30,7 @@ def main(argv=None):
     except StatsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    axes.set_xlabel("MAC value (sigma in mV beside each)")
-    axes.set_ylabel("level minus its mean (mV)")
-    axes.set_title(args.title, fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axes, "MAC value (sigma in mV beside each)", "level minus its mean (mV)", args.title, args.out)
     return 0
 
 

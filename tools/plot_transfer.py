@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from finmac.spacing import TAPS, SIGNALS, parse_schedule, read_cycles  # noqa: E402
 from finmac.waves import WaveError, read_wrdata, value_at  # noqa: E402
+from tools.plotting import finish  # noqa: E402
 
 SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7,x,0,1,2,3,4,5,6,7"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -60,13 +61,8 @@ def main(argv=None):
     if not plotted:
         print(f"error: no corner folder under {args.spec}", file=sys.stderr)
         return 1
-    axes.set_xlabel("MAC value")
-    axes.set_ylabel("VDD minus converter input at STB (mV)")
-    axes.set_title(args.title, fontsize=9)
-    axes.grid(alpha=0.3)
     axes.legend(fontsize=8, title="levels (dots) and taps (dashes)", title_fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axes, "MAC value", "VDD minus converter input at STB (mV)", args.title, args.out)
     return 0
 
 

@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from finmac.waves import WaveError, read_wrdata  # noqa: E402
+from tools.plotting import finish  # noqa: E402
 
 
 def main(argv=None):
@@ -36,8 +37,6 @@ def main(argv=None):
         inside = (time >= start) & (time <= stop)
         target, scale, style = (second, 1e3, "--") if name in fine else (axes, 1.0, "-")
         target.plot(time[inside] * 1e9, value[inside] * scale, style, color=f"C{index}", label=name, linewidth=1.2)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("V")
     if second:
         second.set_ylabel("mV (dashed)")
         lines = axes.get_legend_handles_labels()[0] + second.get_legend_handles_labels()[0]
@@ -45,10 +44,7 @@ def main(argv=None):
         axes.legend(lines, labels, fontsize=8, loc="best")
     else:
         axes.legend(fontsize=8, loc="best")
-    axes.set_title(args.title, fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axes, "time (ns)", "V", args.title, args.out)
     return 0
 
 

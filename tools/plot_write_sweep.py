@@ -8,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from tools.plotting import finish  # noqa: E402
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the write sweep")
@@ -39,13 +41,8 @@ def main(argv=None):
         failing = sum(point[4] for point in points)
         axes.errorbar(supply, mean, yerr=[low, high], fmt="o-", capsize=3,
                       label=f"{label} ({failing} failing samples)")
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("flip time after WWL rises (ns)")
-    axes.set_title(args.title, fontsize=9)
-    axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axes, "VDD (V)", "flip time after WWL rises (ns)", args.title, args.out)
     return 0
 
 
