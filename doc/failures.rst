@@ -123,3 +123,10 @@ Replica load 4.7 % above the column path
 Model: the replica's hold level was read before it settled at ss
   The model's reference deck read the sixth cycle, where the held level at ss still moved by 5.5 mV a cycle, and
   the fit stopped on it. The deck now reads the tenth cycle.
+
+Retention current: two attempts that were not landed
+  A read device of 0.3 um by 1.5 um, a third of the gate area, took the macro from 3.39 uA to 2.89 uA at ff (both
+  with the schematic column), but its current sigma grows from about 3 % to about 4.9 %, past the level budget.
+  A 20 um PMOS header on each flash, off in power-down with ENAB, took the extracted macro from 3.44 uA to
+  3.01 uA, but it leaves the codes floating in power-down. Together the two would still leave about 2.5 uA, so
+  the limit needs the array below VDD in power-down or a device with less gate and channel leakage than sg13_lv.
