@@ -112,6 +112,8 @@ and none of the 160 samples was. The table is in the write sweep document.
 .. image:: write_sweep.png
 
 The wake-up at tt from the PD release to READY, with VBOT and the lowest tap, from the wake bench of the CI run.
+The ladder is within 10 mV 146 ns after PD falls, and READY follows 11 clocks after the release (two for the
+synchroniser and nine for the counter), so a host that waits for READY never reads a settling ladder.
 
 .. image:: wake.png
 
