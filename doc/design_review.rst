@@ -100,9 +100,9 @@ Review of the first circuit
      - high
      - a converter-input capacitor in the mux cell (copied in rblload, so the replica and the timing bitline see
        it) lengthens the window, and twelve stacks on the timing bitline end it at a span near 0.45·VDD; the slice
-       at tt with the extracted column gives steps of 78.4 to 83.0 mV, every level 21.1 mV or more from both taps
-       before trim, and a replica 17.5 mV above the untrimmed level 7 (listed, as is ss at 16.1 mV against a
-       quarter step of 17.1 mV)
+       with the extracted column and the converter inputs' wire estimate keeps every level 33.3 mV (tt), 27.7 (ss),
+       17.8 (ff), 28.6 (sf) and 38.0 mV (fs) from both taps before trim, each above a quarter of the smallest step,
+       with the replica -3.5 mV from the untrimmed level 7 at tt and -20.5 mV at ff (listed)
      - mac bench: every level, its margin to the two taps around it (min_margin_mv) and replica_error_mv, at five
        corners
    * - RV-2: NMOS inputs of the preamps and the buffer had no tail headroom with the lowest tap at ss, -40 C
@@ -115,7 +115,7 @@ Review of the first circuit
      - medium
      - the precharge devices' gate edge was left as it is (pedestal 8.5 mV at tt in the slice); the untrimmed input
        sits 24 to 49 mV above VDD by the strobe, so the ladder's top segment is short by 30 mV of a step, which
-       took the smallest tap margin at ff from 0.7 mV to 26.6 mV
+       with the converter inputs' wire estimate took the smallest tap margin at ff from 0.7 mV to 17.8 mV
      - mac bench pedestal_mv at five corners
    * - RV-4: the strobe kicked the converter input by 10 to 25 mV
      - medium
