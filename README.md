@@ -139,7 +139,10 @@ window, so part of that spread is common to the levels and the taps. doc/level_s
 Benches use TSTEP 200 ps (50 ps for write and nbl) with the step left to the simulator, one ngspice thread, the KLU
 solver and rshunt=1e12.
 
-<!-- times: see below -->
+CPU time of each bench in the last CI run (8 cores): wake 10589 s over 5 runs, model 6273 s over 15, whole 6109 s
+over 5, write 4491 s over 400, trim 2889 s over 5, mac 2737 s over 5, retention 187 s, nbl 57 s, flow 48 s, buffer
+20 s, logic 7 s. The spec check took 59 minutes and the four planted faults 33 more, so .ci/run took 93 minutes,
+over the 60 minutes the project aims at.
 
 ## Layout of the project
 
