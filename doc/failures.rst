@@ -130,3 +130,9 @@ Retention current: two attempts that were not landed
   A 20 um PMOS header on each flash, off in power-down with ENAB, took the extracted macro from 3.44 uA to
   3.01 uA, but it leaves the codes floating in power-down. Together the two would still leave about 2.5 uA, so
   the limit needs the array below VDD in power-down or a device with less gate and channel leakage than sg13_lv.
+
+Model: capacitance deck at ss
+  With the converter-input wire estimate in place, the model's capacitance deck lost its AC operating point at ss
+  under KLU. Sparse 1.3 holds the operating point of the nominal run, but the mux side then reads above the whole
+  path at the lowest levels and the mismatch samples still fail their operating point, so the model gives no
+  figure at ss. This is still open.
