@@ -21,6 +21,10 @@
 
 VDD VDD 0 {vdd}
 
+* Trapezoidal integration: against Gear at tt every level moved by 0.8 mV or less and the run took three quarters
+* of the time.
+.option method=trap
+
 * host: 50 MHz clock rising at 5 ns + 20 ns n, enabled from the start, no writes, TRIM at 100b
 * The trim bits are parameters, so a run can sweep the code (--at trim2=0).
 .param trim0=0 trim1=0 trim2=1

@@ -13,6 +13,10 @@ write: two columns written through ctrl in one cycle, NBL write of row 7 to 1 in
 
 VDD vdd 0 {vdd}
 
+* Trapezoidal integration: over ten mismatch samples at ss, at 1.08 V and 1.0 V, it moved the flip times by
+* 17 ps or less and took seven eighths of Gear's time.
+.option method=trap
+
 * host inputs, one write cycle at 50 MHz from the clock rise at 1 ns
 Vclk clk_host 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
 Ven en_host 0 {vdd}

@@ -133,6 +133,29 @@ Retention current: two attempts that were not landed
 
 Model: capacitance deck at ss
   With the converter-input wire estimate in place, the model's capacitance deck lost its AC operating point at ss
-  under KLU. Sparse 1.3 holds the operating point of the nominal run, but the mux side then reads above the whole
-  path at the lowest levels and the mismatch samples still fail their operating point, so the model gives no
-  figure at ss. This is still open.
+  under KLU. Sparse 1.3 held the operating point of the nominal run, but the mux side then read above the whole
+  path at the lowest levels, and in a mismatch sample every node went to NaN (gmin and source stepping and the
+  transient operating point all failed). Two causes: an operating point was solved afresh at each of nine
+  voltages, some of them where the mux is nearly off at ss; and the series-RC reading at 100 MHz breaks down
+  where the mux's resistance is large. A 1 MHz series reading was no cure either: at ff it read 1.59 pF at
+  VDD + 30 mV, where junction leakage dominates. The deck now steps both bitlines down a staircase in one
+  transient, with a 10 mV, 20 MHz sine on top, and takes C = Im(I/V)/w from each stair's last two periods, so
+  there is one operating point (at the top) and the leakage drops out as DC. In a ramp at 1 mV/ns the
+  capacitance near VDD at ff read 8 % above the 100 MHz figure, from nodes that take tens of ns to follow and so
+  miss a 2 ns window; at 20 MHz they stay out. The deck gives figures at every corner and sample tried (ss
+  nominal and two samples, tt, ff) in 27 to 31 s, against 30 s to 6 minutes before.
+
+Model: comparator offsets read as 19 mV at ss
+  With the capacitance fixed, the ss run stopped at the offset deck: every comparator copy flipped about 19 mV
+  past its threshold, and with a 4 ns strobe none flipped within the 25 mV ramp. One host driver carried the strobe
+  of all 28 copies, so STB rose in 1.3 ns at ss, and a StrongARM latch whose strobe rises that slowly decides
+  for one side while its reset devices still conduct. Two comparators on one driver, or the slice's STB (0.57 ns
+  at ss), decide correctly. The deck now drives fourteen copies from each of two drivers, as ctrl's STB buffer
+  drives the fourteen comparators of two flashes, and the nominal ss offset reads 1.6 mV. The latch's dependence
+  on the strobe's edge is listed with the comparator budgets.
+
+Buffer bench: no progress under trapezoidal integration at ss
+  Trapezoidal integration took the mac bench from about 610 s to 470 s at tt with every level within 0.8 mV of
+  Gear's, but with it set for every bench the buffer bench's start-up transient at ss ran for minutes without
+  ending (Gear: 4 s). Gear stays the rule; the mac, trim and whole benches and the model's slice choose
+  trapezoidal integration themselves.

@@ -1,29 +1,15 @@
 """A plain deck run as a command bench, for decks whose bitcell nodes sit below the array.
 
 Once the column is extracted its bitcells are flattened, so a node such as xfinmac.xarray.xc0.xcell0.q becomes
-xfinmac.xarray.xc0.xcell0_q. We write the deck with the corner's header and netlist, rename those nodes, and run it
-in batch mode, printing what ngspice prints.
+xfinmac.xarray.xc0.xcell0_q. We write the deck with the corner's header and netlist (finmac.host.compose renames
+those nodes), and run it in batch mode, printing what ngspice prints.
 """
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from finmac.host import cell_node, environment, extracted_column
+from finmac.host import compose, environment
 from finmac.session import ERROR
-
-CELL_INCLUDE = re.compile(r"^\.include \.\./ip/(\w+)\.sp\s*$", re.M)
-
-
-def deck_text(deck, env, root):
-    netlist = Path(env["netlist"]).read_text()
-    listed = set(re.findall(r"^\.subckt (\w+)", netlist, re.M | re.I))
-    lines = deck.read_text().splitlines()
-    title, body = lines[0], "\n".join(lines[1:])
-    body = CELL_INCLUDE.sub(lambda found: "" if found[1] in listed else f".include {root}/ip/{found[1]}.sp", body)
-    body = body.replace("$ROOT", str(root))
-    body = cell_node(body, extracted_column(env["netlist"]))
-    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n"
 
 
 def main(argv=None):
@@ -37,7 +23,11 @@ def main(argv=None):
         print(f"error: no deck {deck}", file=sys.stderr)
         return 1
     run = Path(env["folder"]) / deck.name
-    run.write_text(deck_text(deck, env, Path.cwd()))
+    try:
+        run.write_text(compose(deck.read_text(), env)[0])
+    except ValueError as error:
+        print(f"error: {deck}: {error}", file=sys.stderr)
+        return 1
     result = subprocess.run(["ngspice", "-b", run.name], cwd=env["folder"], capture_output=True, text=True)
     output = result.stdout + result.stderr
     (Path(env["folder"]) / f"{deck.stem}.log").write_text(output)

@@ -29,12 +29,8 @@ def environment():
 
 
 INCLUDE = re.compile(r"^\.include \$ROOT/(benches/\S+\.sp)\s*$", re.M)
+CELL_INCLUDE = re.compile(r"^\.include (?:\.\./)+ip/(\w+)\.sp\s*$", re.M)
 CELL_NODE = re.compile(r"\b(xcell\d+)\.(qb|q|read)\b")
-
-
-def extracted_column(netlist):
-    """True where the netlist holds the drawn column, whose bitcells are flattened by the extraction."""
-    return "xcell0_q" in Path(netlist).read_text()
 
 
 def cell_node(name, extracted):
@@ -51,15 +47,34 @@ def deck_body(body, root, extracted):
     return body.replace("$ROOT", str(root))
 
 
+def compose(text, env, title=None):
+    """A command bench's deck, as signoff would run the bench's text: its title line (or the one given), the
+    corner's header and netlist, then the body, ending in .end.
+
+    The netlist holds the listed cells, so the body's own includes of those under ../ip/ go and other blocks of ip/
+    are included from the project; the rest is deck_body's. Returns the deck and whether the column is extracted.
+    """
+    netlist = Path(env["netlist"]).read_text()
+    listed = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    extracted = "xcell0_q" in netlist
+    lines = text.splitlines()
+    # ngspice takes the first line as the title, so a deck that opens on a statement would lose it
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise ValueError("the deck has no title line")
+    body = "\n".join(lines[1:])
+    body = CELL_INCLUDE.sub(lambda found: "" if found[1].lower() in listed else f".include $ROOT/ip/{found[1]}.sp", body)
+    body = re.sub(r"(?im)^\.end\s*\Z", "", deck_body(body, Path.cwd(), extracted).rstrip())
+    deck = f"{title or lines[0]}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n.end\n"
+    return deck, extracted
+
+
 class Host:
     def __init__(self, body, cycles, env, name, options=()):
         self.vdd = env["vdd"]
         self.cycle = 0
-        root = Path.cwd()
         deck = Path(env["folder"]) / f"{name}.sp"
-        self.extracted = extracted_column(env["netlist"])
-        deck.write_text(f"* {name} bench, stepped by the host\n.include {env['header']}\n.include {env['netlist']}\n"
-                        + deck_body(body, root, self.extracted) + "\n.end\n")
+        text, self.extracted = compose(body, env, f"* {name} bench, stepped by the host")
+        deck.write_text(text)
         self.session = Session(deck.name, env["folder"])
         self.stop_ns = FIRST_RISE_NS + PERIOD_NS * (cycles + 1)
         self.session.start("200p", f"{self.stop_ns}n", f"{self.setup_time(0)}n", *options)

@@ -1,4 +1,4 @@
-"""The trim bench: the product trim search run on the slice, then MAC 0 to 7 converted at the chosen code."""
+"""The trim bench: the product trim search run on the slice, and MAC 0 to 7 converted at the chosen code."""
 import sys
 from pathlib import Path
 
@@ -13,7 +13,10 @@ ROWS = 16
 def main():
     env = environment()
     cycles = WARM_UP + trim.BUDGET + 8
-    host = Host(Path("benches/trim.sp").read_text(), cycles, env, "trim")
+    # The codes need the levels to within a few mV of their quarter-step margins (17 mV or more in the mac bench),
+    # so the trim bench runs at reltol 1e-3 with trapezoidal integration, as the whole bench does; the levels
+    # themselves are judged in the mac bench at 1e-4.
+    host = Host(Path("benches/trim.sp").read_text(), cycles, env, "trim", options=["reltol=1e-3", "method=trap"])
 
     def convert(code, macs):
         codes = []
@@ -28,7 +31,11 @@ def main():
         for _ in range(WARM_UP):
             host.step()
         result = trim.search(convert)
-        after = convert(result.code, list(trim.CODES))
+        code, macs, codes = result.trail[0]
+        # The search's first pass converts MAC 0 to 7 at the centre code; where the search keeps that code, those
+        # conversions are the ones after trim.
+        reused = result.code == code and macs == list(trim.CODES)
+        after = codes if reused else convert(result.code, list(trim.CODES))
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -36,7 +43,8 @@ def main():
         host.close()
     for code, macs, codes in result.trail:
         print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))}")
-    print(f"chosen TRIM {result.code}: MAC 0-7 read {' '.join(map(str, after))}")
+    source = "the search's first pass, at the code it kept" if reused else "a pass after the search"
+    print(f"chosen TRIM {result.code}: MAC 0-7 read {' '.join(map(str, after))} ({source})")
     print(f"code = {result.code}")
     print(f"conversions = {result.conversions}")
     print(f"errors_before = {result.errors_before}")

@@ -1,8 +1,9 @@
 """The whole bench: wake-up with writes, MAC cycles on both converters, the trim search, and the pattern read back.
 
 Column c (0 to 7) holds c ones in rows 0 to 6 and column 8 + c holds 7 - c, so with rows 0 to 6 active converter A
-reads MAC CSEL and converter B reads 7 - CSEL. The CSEL order 0, 7, 1, 2, 3 sends every MAC value through both
-converters and toggles every select bit.
+reads MAC CSEL and converter B reads 7 - CSEL. Where the trim search keeps the centre code, its first pass (CSEL 0 to
+7 at that code) is the conversion after trim; otherwise a pass at the chosen code follows, in the CSEL order 0, 7, 1,
+2, 3, which sends every MAC value through both converters and toggles every select bit.
 """
 import sys
 from pathlib import Path
@@ -37,9 +38,9 @@ def idle_pins():
 def main():
     env = environment()
     cycles = FIRST_ACTIVE + WRITTEN_ROWS + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
-    # The whole macro runs at ngspice's default reltol of 1e-3, which halves its time. The level and spacing
-    # figures come from the slice benches at 1e-4.
-    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3"])
+    # The whole macro runs at ngspice's default reltol of 1e-3 with trapezoidal integration, which together take
+    # about two fifths of the time. The level and spacing figures come from the mac bench at 1e-4.
+    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3", "method=trap"])
     mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
 
     def mac_cycle(select, code):
@@ -48,8 +49,14 @@ def main():
         host.step()
         return host.code(QA), host.code(QB)
 
+    # Every conversion of the search is kept with both converters' codes, since converter B reads 7 - CSEL
+    # in the same cycle.
+    conversions = []
+
     def convert(code, macs):
-        return [mac_cycle(mac, code)[0] for mac in macs]
+        pairs = [mac_cycle(mac, code) for mac in macs]
+        conversions.append((code, list(macs), pairs, host.cycle - len(macs)))
+        return [a for a, _ in pairs]
 
     try:
         # power-down, then PD falls; writes are taken from the third CLK rise after it
@@ -74,10 +81,20 @@ def main():
             raise SimulationError(f"READY still low {READY_WAIT} cycles after the last write")
         ready_cycle = host.cycle
         result = trim.search(convert)
-        first = host.cycle
-        after = [mac_cycle(select, result.code) for select in SELECTS]
+        code, macs, pairs, first = conversions[0]
+        if result.code == code and macs == list(trim.CODES):
+            # The search kept the centre code after converting MAC 0 to 7 with it, so those eight cycles are
+            # the conversions after trim: A reads every MAC value and B reads 7 - CSEL, and CSEL 0 to 7 toggles
+            # every select bit.
+            selects, after = macs, pairs
+            reused = True
+        else:
+            first = host.cycle
+            selects = SELECTS
+            after = [mac_cycle(select, result.code) for select in selects]
+            reused = False
         host.session.command(f"meas tran idd avg i(vdd) from={host.setup_time(first)}n "
-                                       f"to={host.setup_time(first + len(SELECTS))}n")
+                                       f"to={host.setup_time(first + len(selects))}n")
         idd = host.session.scalar("idd")
         stored = host.session.last(*(cell_node(f"v(xtop.xarray.xc{column}.xcell{row}.q)", host.extracted)
                                      for column in range(ROWS) for row in range(WRITTEN_ROWS)))
@@ -87,14 +104,16 @@ def main():
     finally:
         host.close()
 
-    expected = [(select, 7 - select) for select in SELECTS]
+    expected = [(select, 7 - select) for select in selects]
 
     def wrong(codes):
         return sum((a != want_a) + (b != want_b) for (want_a, want_b), (a, b) in zip(expected, codes))
 
     for code, macs, codes in result.trail:
         print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))} on converter A")
-    print(f"codes after trim (TRIM {result.code}): " + "  ".join(f"A{a}/B{b}" for a, b in after))
+    source = "the search's first pass, at the code it kept" if reused else "a pass after the search"
+    print(f"codes after trim (TRIM {result.code}, {source}): CSEL {' '.join(map(str, selects))} read "
+          + "  ".join(f"A{a}/B{b}" for a, b in after))
     by_mac = {}
     for (select, _), (a, b) in zip(expected, after):
         by_mac[select], by_mac[7 - select] = a, b

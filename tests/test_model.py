@@ -234,14 +234,14 @@ def test_trim_record_needs_every_bit():
 
 
 def test_load_checks_its_parts():
-    text = "fast 0.6 350 340 370\nfast 1.2 352 342 372\n"
+    text = "load 0.6 350 340 370\nload 1.2 352 342 372\n"
     load = fit.load(text)
     assert load.column[0] == pytest.approx(350e-15)
     assert load.charge("column", 1.2, 0.6) == pytest.approx(0.6 * 351e-15, rel=1e-3)
     with pytest.raises(fit.FitError, match="mux side less"):
-        fit.load("fast 0.6 350 360 370\nfast 1.2 352 342 372\n")
+        fit.load("load 0.6 350 360 370\nload 1.2 352 342 372\n")
     with pytest.raises(fit.FitError, match="two or more"):
-        fit.load("fast 0.6 350 340 370\n")
+        fit.load("load 0.6 350 340 370\n")
 
 
 REFERENCE = "reference 1.2 1.87e-09 1.209 1.2197 0.694 0.6803 0.6805\ntaps 1.1257 1.0513 0.977 0.9027 0.8284 0.7541 0.6799\n"
@@ -284,15 +284,17 @@ def test_noise_is_root_of_output_over_gain():
 
 
 # bench plumbing
-def test_compose_takes_the_cells_from_the_netlist_and_sets_parameters():
+def test_compose_takes_the_cells_from_the_netlist_and_sets_parameters(tmp_path):
     from finmac.model import runs
-    env = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice"}
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bitcell a b\n.ends bitcell\n")
+    env = {"header": "/corner/header.spice", "netlist": str(netlist)}
     body = "* title\n.include ../../ip/bitcell.sp\n.include $ROOT/benches/host.sp\n.param vbot={0.55*vdd}\nV1 a 0 1\n.end\n"
     deck = runs.compose(body, env, "probe", {"vbot": "0.68"})
     assert "ip/bitcell.sp" not in deck
     assert f".include {Path.cwd()}/benches/host.sp" in deck
     assert ".param vbot=0.68" in deck and "0.55*vdd" not in deck
-    assert deck.splitlines()[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert deck.splitlines()[1:3] == [".include /corner/header.spice", f".include {netlist}"]
     assert deck.count(".end\n") == 1
     with pytest.raises(runs.BlockError, match="no single .param span"):
         runs.compose(body, env, "probe", {"span": "1"})

@@ -4,12 +4,24 @@
 
 VDD VDD 0 {vdd}
 
-* operating point
-* Each point is an operating point in the window's state (precharge off, wordlines and
-* strobe low, sample switch open) with both bitlines at vin, then two small-signal
-* frequencies: 1 MHz, where every inner node follows, and 100 MHz, near the window's.
-.param vin={vdd}
+* Both bitlines step down a staircase of nine voltages, in the window's state (precharge off, wordlines and
+* strobe low, sample switch open), with a 10 mV, 20 MHz sine on top. At each stair the 20 MHz parts of the
+* node's voltage and current give C = Im(I/V) / w. A period of 50 ns keeps nodes that take tens of ns to follow
+* (near VDD at ff) out of the figure, as they are out of a 2 ns window, while the mux, about 1 ns at the
+* bottom of the range at ss, follows and is in it; the leakage is a DC current and drops out. One
+* transient serves the nine voltages, so no operating point is solved away from the top.
 .param vbot={0.566*vdd}
+.param lev0={vdd*(0.45+0.55*0/8)+0.03*0/8}
+.param lev1={vdd*(0.45+0.55*1/8)+0.03*1/8}
+.param lev2={vdd*(0.45+0.55*2/8)+0.03*2/8}
+.param lev3={vdd*(0.45+0.55*3/8)+0.03*3/8}
+.param lev4={vdd*(0.45+0.55*4/8)+0.03*4/8}
+.param lev5={vdd*(0.45+0.55*5/8)+0.03*5/8}
+.param lev6={vdd*(0.45+0.55*6/8)+0.03*6/8}
+.param lev7={vdd*(0.45+0.55*7/8)+0.03*7/8}
+.param lev8={vdd*(0.45+0.55*8/8)+0.03*8/8}
+.param amp=10m
+.param freq=20meg
 VPREB preb_host 0 {vdd}
 XDPREB preb_host PREB VDD 0 hostdrv
 
@@ -18,7 +30,8 @@ XRBIAS VDD VBN 0 rppd w=0.5u l=90u b=0 $ about 46 kOhm
 XMBIAS VBN VBN 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 
 * column path: column, mux A with seven idle inputs, trimdac and flash A
-VCOL col_host 0 {vin} ac 1
+VCOLDC col_dc 0 pwl(0 {lev8} 10n {lev8} 150n {lev8} 160n {lev7} 300n {lev7} 310n {lev6} 450n {lev6} 460n {lev5} 600n {lev5} 610n {lev4} 750n {lev4} 760n {lev3} 900n {lev3} 910n {lev2} 1050n {lev2} 1060n {lev1} 1200n {lev1} 1210n {lev0} 1350n {lev0})
+VCOL col_host col_dc sin(0 {amp} {freq})
 RCOL col_host COLS 1k $ source resistance
 VSENSECOL COLS RBL0 0 $ ammeter, whole path
 VSENSECONV RBL0 MIN0 0 $ ammeter, mux side
@@ -46,7 +59,8 @@ RBOT vbot_host VBOT 200 $ buffer output resistance
 XLADDER 0 VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD 0 ladder
 
 * replica bitline, driven at its inner node
-VREP rep_host 0 {vin} ac 1
+VREPDC rep_dc 0 pwl(0 {lev8} 10n {lev8} 150n {lev8} 160n {lev7} 300n {lev7} 310n {lev6} 450n {lev6} 460n {lev5} 600n {lev5} 610n {lev4} 750n {lev4} 760n {lev3} 900n {lev3} 910n {lev2} 1050n {lev2} 1060n {lev1} 1200n {lev1} 1210n {lev0} 1350n {lev0})
+VREP rep_host rep_dc sin(0 {amp} {freq})
 RREP rep_host REPS 1k $ source resistance
 VSENSEREP REPS XREPLICA.RBL 0 $ ammeter
 XREPLICA PREB 0 0 VBN VH VDD 0 replica
@@ -70,30 +84,49 @@ XREPLICA PREB 0 0 VBN VH VDD 0 replica
 
 .control
 set num_threads=1
-* KLU lost the AC operating point at ss with the converter-input wire in place; Sparse 1.3 holds it.
-option sparse
-op
-let supply = v(vdd)
-set top = "$&supply"
-* Each capacitance is taken as a series RC (C = -1/(w Im Z)), so the mux's on-resistance
-* ahead of the converter input does not lower it.
-foreach point 0 1 2 3 4 5 6 7 8
-  let level = $top * (0.45 + 0.55 * $point / 8) + 0.03 * $point / 8
-  set levelnow = "$&level"
-  alter vcol dc = $&level
-  alter vrep dc = $&level
-  ac dec 1 1meg 100meg
-  let omega = 2 * pi * frequency
-  let whole = -1e15 / (omega * imag(v(rbl0) / vsensecol#branch))
-  let conv = -1e15 / (omega * imag(v(rbl0) / vsenseconv#branch))
-  let rep = -1e15 / (omega * imag(v(xreplica.rbl) / vsenserep#branch))
-  let slow0 = whole[0]
-  let slow1 = conv[0]
-  let slow2 = rep[0]
-  let quick0 = whole[2]
-  let quick1 = conv[2]
-  let quick2 = rep[2]
-  echo "load $levelnow $&slow0 $&slow1 $&slow2"
-  echo "fast $levelnow $&quick0 $&quick1 $&quick2"
+* stair k (0 = top) holds from 150 ns k + 10 ns; its last two periods, from 150 ns k + 50 ns, are read
+tran 0.1n 1350n 0 0.5n
+let w = 2 * pi * 20e6
+let cw = cos(w * time)
+let sw = sin(w * time)
+let vcol = v(rbl0)
+let icol = i(vsensecol)
+let iconv = i(vsenseconv)
+let vrep = v(xreplica.rbl)
+let irep = i(vsenserep)
+foreach stair 0 1 2 3 4 5 6 7 8
+  let from = 150n * $stair + 50n
+  let to = from + 100n
+  meas tran level avg vcol from=$&from to=$&to
+  meas tran icol0 avg icol from=$&from to=$&to
+  meas tran iconv0 avg iconv from=$&from to=$&to
+  meas tran vrep0 avg vrep from=$&from to=$&to
+  meas tran irep0 avg irep from=$&from to=$&to
+* the 20 MHz parts, each taken about its own mean, as phasors x1 - j x2
+  let p = (vcol - level) * cw
+  meas tran a1 integ p from=$&from to=$&to
+  let p = (vcol - level) * sw
+  meas tran a2 integ p from=$&from to=$&to
+  let p = (icol - icol0) * cw
+  meas tran b1 integ p from=$&from to=$&to
+  let p = (icol - icol0) * sw
+  meas tran b2 integ p from=$&from to=$&to
+  let p = (iconv - iconv0) * cw
+  meas tran c1 integ p from=$&from to=$&to
+  let p = (iconv - iconv0) * sw
+  meas tran c2 integ p from=$&from to=$&to
+  let p = (vrep - vrep0) * cw
+  meas tran d1 integ p from=$&from to=$&to
+  let p = (vrep - vrep0) * sw
+  meas tran d2 integ p from=$&from to=$&to
+  let p = (irep - irep0) * cw
+  meas tran e1 integ p from=$&from to=$&to
+  let p = (irep - irep0) * sw
+  meas tran e2 integ p from=$&from to=$&to
+* C = Im(I / V) / w
+  let whole = 1e15 * (b1 * a2 - b2 * a1) / ((a1 * a1 + a2 * a2) * w)
+  let conv = 1e15 * (c1 * a2 - c2 * a1) / ((a1 * a1 + a2 * a2) * w)
+  let rep = 1e15 * (e1 * d2 - e2 * d1) / ((d1 * d1 + d2 * d2) * w)
+  echo "load $&level $&whole $&conv $&rep"
 end
 .endc

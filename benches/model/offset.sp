@@ -3,6 +3,10 @@
 
 VDD VDD 0 {vdd}
 
+* Trapezoidal integration, as in the mac bench; the model's ss runs (nominal and two samples) were
+* checked with it.
+.option method=trap
+
 * taps and ramp
 * Four comparators sit on each of the seven tap levels of the plan. Each input ramps
 * from 25 mV below its tap to 25 mV above it over 26 strobes, about 2 mV a strobe.
@@ -16,7 +20,11 @@ XMBIAS VBN VBN 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 
 * strobe every 5 ns with 4 ns of reset, as in the comparator bench
 VSTB stb_host 0 pulse(0 {vdd} 2n 50p 50p 0.95n 5n)
+* Two drivers of fourteen copies each, as ctrl's STB buffer drives the fourteen comparators of two flashes:
+* one driver for all 28 gave a 1.3 ns rise at ss, against 0.57 ns in the slice, and the latches then
+* decided for one side up to 25 mV past the threshold.
 XDSTB stb_host STB VDD 0 hostdrv
+XDSTB2 stb_host STB2 VDD 0 hostdrv
 
 * tap 1
 VTAP1 tap1_host 0 {vdd-1*step}
@@ -121,13 +129,13 @@ RT15 tap4_host T15 1.3k $ ladder segment
 CT15 T15 0 1p $ tap decoupling
 RI15 in4_host I15 2k $ source resistance
 CI15 I15 0 100f $ converter input
-XC15 T15 I15 STB VBN OUT15 VDD 0 comparator
+XC15 T15 I15 STB2 VBN OUT15 VDD 0 comparator
 XL15 OUT15 VDD 0 hostload
 RT16 tap4_host T16 1.3k $ ladder segment
 CT16 T16 0 1p $ tap decoupling
 RI16 in4_host I16 2k $ source resistance
 CI16 I16 0 100f $ converter input
-XC16 T16 I16 STB VBN OUT16 VDD 0 comparator
+XC16 T16 I16 STB2 VBN OUT16 VDD 0 comparator
 XL16 OUT16 VDD 0 hostload
 
 * tap 5
@@ -137,25 +145,25 @@ RT17 tap5_host T17 1.3k $ ladder segment
 CT17 T17 0 1p $ tap decoupling
 RI17 in5_host I17 2k $ source resistance
 CI17 I17 0 100f $ converter input
-XC17 T17 I17 STB VBN OUT17 VDD 0 comparator
+XC17 T17 I17 STB2 VBN OUT17 VDD 0 comparator
 XL17 OUT17 VDD 0 hostload
 RT18 tap5_host T18 1.3k $ ladder segment
 CT18 T18 0 1p $ tap decoupling
 RI18 in5_host I18 2k $ source resistance
 CI18 I18 0 100f $ converter input
-XC18 T18 I18 STB VBN OUT18 VDD 0 comparator
+XC18 T18 I18 STB2 VBN OUT18 VDD 0 comparator
 XL18 OUT18 VDD 0 hostload
 RT19 tap5_host T19 1.3k $ ladder segment
 CT19 T19 0 1p $ tap decoupling
 RI19 in5_host I19 2k $ source resistance
 CI19 I19 0 100f $ converter input
-XC19 T19 I19 STB VBN OUT19 VDD 0 comparator
+XC19 T19 I19 STB2 VBN OUT19 VDD 0 comparator
 XL19 OUT19 VDD 0 hostload
 RT20 tap5_host T20 1.3k $ ladder segment
 CT20 T20 0 1p $ tap decoupling
 RI20 in5_host I20 2k $ source resistance
 CI20 I20 0 100f $ converter input
-XC20 T20 I20 STB VBN OUT20 VDD 0 comparator
+XC20 T20 I20 STB2 VBN OUT20 VDD 0 comparator
 XL20 OUT20 VDD 0 hostload
 
 * tap 6
@@ -165,25 +173,25 @@ RT21 tap6_host T21 1.3k $ ladder segment
 CT21 T21 0 1p $ tap decoupling
 RI21 in6_host I21 2k $ source resistance
 CI21 I21 0 100f $ converter input
-XC21 T21 I21 STB VBN OUT21 VDD 0 comparator
+XC21 T21 I21 STB2 VBN OUT21 VDD 0 comparator
 XL21 OUT21 VDD 0 hostload
 RT22 tap6_host T22 1.3k $ ladder segment
 CT22 T22 0 1p $ tap decoupling
 RI22 in6_host I22 2k $ source resistance
 CI22 I22 0 100f $ converter input
-XC22 T22 I22 STB VBN OUT22 VDD 0 comparator
+XC22 T22 I22 STB2 VBN OUT22 VDD 0 comparator
 XL22 OUT22 VDD 0 hostload
 RT23 tap6_host T23 1.3k $ ladder segment
 CT23 T23 0 1p $ tap decoupling
 RI23 in6_host I23 2k $ source resistance
 CI23 I23 0 100f $ converter input
-XC23 T23 I23 STB VBN OUT23 VDD 0 comparator
+XC23 T23 I23 STB2 VBN OUT23 VDD 0 comparator
 XL23 OUT23 VDD 0 hostload
 RT24 tap6_host T24 1.3k $ ladder segment
 CT24 T24 0 1p $ tap decoupling
 RI24 in6_host I24 2k $ source resistance
 CI24 I24 0 100f $ converter input
-XC24 T24 I24 STB VBN OUT24 VDD 0 comparator
+XC24 T24 I24 STB2 VBN OUT24 VDD 0 comparator
 XL24 OUT24 VDD 0 hostload
 
 * tap 7
@@ -193,25 +201,25 @@ RT25 tap7_host T25 1.3k $ ladder segment
 CT25 T25 0 1p $ tap decoupling
 RI25 in7_host I25 2k $ source resistance
 CI25 I25 0 100f $ converter input
-XC25 T25 I25 STB VBN OUT25 VDD 0 comparator
+XC25 T25 I25 STB2 VBN OUT25 VDD 0 comparator
 XL25 OUT25 VDD 0 hostload
 RT26 tap7_host T26 1.3k $ ladder segment
 CT26 T26 0 1p $ tap decoupling
 RI26 in7_host I26 2k $ source resistance
 CI26 I26 0 100f $ converter input
-XC26 T26 I26 STB VBN OUT26 VDD 0 comparator
+XC26 T26 I26 STB2 VBN OUT26 VDD 0 comparator
 XL26 OUT26 VDD 0 hostload
 RT27 tap7_host T27 1.3k $ ladder segment
 CT27 T27 0 1p $ tap decoupling
 RI27 in7_host I27 2k $ source resistance
 CI27 I27 0 100f $ converter input
-XC27 T27 I27 STB VBN OUT27 VDD 0 comparator
+XC27 T27 I27 STB2 VBN OUT27 VDD 0 comparator
 XL27 OUT27 VDD 0 hostload
 RT28 tap7_host T28 1.3k $ ladder segment
 CT28 T28 0 1p $ tap decoupling
 RI28 in7_host I28 2k $ source resistance
 CI28 I28 0 100f $ converter input
-XC28 T28 I28 STB VBN OUT28 VDD 0 comparator
+XC28 T28 I28 STB2 VBN OUT28 VDD 0 comparator
 XL28 OUT28 VDD 0 hostload
 
 .control

@@ -3,6 +3,10 @@
 
 VDD VDD 0 {vdd}
 
+* Trapezoidal integration, as in the mac bench; the model's ss runs (nominal and two samples) were
+* checked with it.
+.option method=trap
+
 * host: 50 MHz clock rising at 5 ns + 20 ns n, enabled from the start, no writes
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VDD 0 hostdrv

@@ -10,11 +10,14 @@ import numpy as np
 
 from finmac import spacing
 from finmac import trim as product_trim
-from finmac.host import deck_body, environment, extracted_column
+from finmac.host import compose, environment
 from finmac.model import fit, law, runs
 from finmac.waves import WaveError
 
-SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7,x,0,1,2,3,4,5,6,7"
+# The model's slice is the mac bench's first pass: eight cycles to settle, then MAC 0 to 7 from a precharged start.
+# The bench's over-range cycle and second pass test the column's memory, which the level law has no term for.
+SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7"
+SLICE_NS = 330
 STACKS = 40
 STACKS_PER_VOLTAGE = 4
 COPIES = 28
@@ -22,13 +25,15 @@ SAMPLES = 1000
 
 
 def slice_deck(env):
-    """benches/mac.sp as signoff runs it: the cells come from the netlist, so its own includes of ip/ go."""
-    lines = Path("benches/mac.sp").read_text().splitlines()
-    body = "\n".join(line for line in lines[1:] if not re.match(r"\s*\.include\s+\.\./", line, re.I))
-    body = deck_body(body, Path.cwd(), extracted_column(env["netlist"]))
-    text = f"{lines[0]}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n"
+    """benches/mac.sp as signoff runs it, up to the end of its first pass."""
+    text, count = re.subn(r"(?m)^tran 200p \d+n$", f"tran 200p {SLICE_NS}n", Path("benches/mac.sp").read_text())
+    if count != 1:
+        raise runs.BlockError("benches/mac.sp: no single 'tran 200p ...n' line to end at the first pass")
     path = Path(env["folder"]) / "mac.sp"
-    path.write_text(text)
+    try:
+        path.write_text(compose(text, env)[0])
+    except ValueError as error:
+        raise runs.BlockError(f"benches/mac.sp: {error}") from None
     return path
 
 
@@ -42,21 +47,28 @@ def slice_spacing(env):
 
 
 def simulate(env, with_slice):
-    """Every block run, two ngspice runs at a time: the slice beside the blocks in turn."""
+    """Every block run, two ngspice runs at a time: beside the blocks in turn runs the slice, or in a mismatch
+    sample the reference, which the capacitance run then waits for."""
     begun = time.time()
-    mac = runs.start_deck(slice_deck(env), env, "mac") if with_slice else None
+    side = runs.start_deck(slice_deck(env), env, "mac") if with_slice else \
+        runs.start("benches/model/reference.sp", env, "reference")
+    texts = {}
     try:
-        texts = {"reference": runs.run("benches/model/reference.sp", env, "reference")}
-        bottom = fit.reference(texts["reference"]).taps[-1]
-        texts["load"] = runs.run("benches/model/load.sp", env, "load", {"vbot": f"{bottom:.5f}"})
+        if with_slice:
+            texts["reference"] = runs.run("benches/model/reference.sp", env, "reference")
         for name in ("stack", "trim", "offset", "noise"):
             texts[name] = runs.run(f"benches/model/{name}.sp", env, name)
+        if not with_slice:
+            texts["reference"] = runs.finish(side)
+            side = None
+        bottom = fit.reference(texts["reference"]).taps[-1]
+        texts["load"] = runs.run("benches/model/load.sp", env, "load", {"vbot": f"{bottom:.5f}"})
     except (runs.BlockError, fit.FitError):
-        if mac:
-            runs.stop(mac)
+        if side:
+            runs.stop(side)
         raise
-    if mac:
-        texts["mac"] = runs.finish(mac, minutes=40)
+    if side:
+        texts["mac"] = runs.finish(side, minutes=40)
     return texts, time.time() - begun
 
 
@@ -112,8 +124,6 @@ def report(texts, env, seconds):
     # random terms
     mismatch = stack.spread > 0
     by_tap = offsets.reshape(law.TAPS, -1).mean(axis=1)
-    slow = fit.load(texts["load"], "load")
-    settling = np.max(np.abs(slow.column - load.column) / load.column)
     # The replica, buffer and ladder are one draw per macro, and this run's draw is already in the taps.
     spread = law.Spread(float(np.mean(offsets)), float(np.std(offsets, ddof=1)), noise, stack.spread)
     expected = law.expected_errors(table, taps, step, spread)
@@ -132,7 +142,6 @@ def report(texts, env, seconds):
     print(f"c_converter_ff = {np.interp(vdd, load.voltage, load.converter) * 1e15:.2f}")
     print(f"c_column_ff = {column(vdd) * 1e15:.2f} at VDD, {column(untrimmed[-1]) * 1e15:.2f} at level 7")
     print(f"c_replica_ff = {replica(vdd) * 1e15:.2f} at VDD, {replica(untrimmed[-1]) * 1e15:.2f} at level 7")
-    print(f"c_column_1mhz_difference_pct = {settling * 100:.2f}")
     print(f"dv_plain_mv = {plain_dv * 1e3:.2f}")
     print(f"dv_mv = {step * 1e3:.2f}")
     print(f"pedestal_mv = {reference.pedestal * 1e3:.2f}")

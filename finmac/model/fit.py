@@ -152,9 +152,9 @@ class Load:
         return float(np.trapezoid(np.interp(grid, self.voltage, curve), grid))
 
 
-def load(log, key="fast"):
-    """Capacitance curves from the 'fast' rows (100 MHz), or from the 'load' rows (1 MHz)."""
-    rows = increasing(records(log, key, 4), "capacitance")
+def load(log):
+    """Capacitance curves from the 'load' rows: voltage, whole column path, its mux side, replica bitline (fF)."""
+    rows = increasing(records(log, "load", 4), "capacitance")
     if np.any(rows[:, 1:] <= 0) or np.any(rows[:, 2] >= rows[:, 1]):
         raise FitError("capacitance: every value must be positive and the mux side less than the whole path")
     return Load(rows[:, 0], rows[:, 1] * 1e-15, rows[:, 2] * 1e-15, rows[:, 3] * 1e-15)

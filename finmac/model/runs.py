@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from finmac.host import deck_body, extracted_column
+from finmac.host import compose as compose_deck
 from finmac.session import ERROR
 
 DECKS = Path("benches/model")
@@ -13,22 +13,17 @@ class BlockError(RuntimeError):
     """A block run failed, or its output can't be read."""
 
 
-def compose(body, env, title, params=None, extracted=False):
-    """A deck: a title, the corner's header, the netlist, then the body with its parameters set.
-
-    With an extracted column the bench's own includes are inlined and its bitcell nodes renamed, as the host does.
-    """
-    lines = body.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BlockError(f"{title}: the deck has no title line")
-    text = "\n".join(line for line in lines[1:] if not re.match(r"\s*\.include\s+\.\./", line, re.I))
+def compose(body, env, title, params=None):
+    """A deck: a title, the corner's header, the netlist, then the body with its parameters set (finmac.host.compose
+    drops the body's includes of cells and, with an extracted column, inlines its benches and renames bitcell nodes)."""
     for name, value in (params or {}).items():
-        text, count = re.subn(rf"(?im)^\.param\s+{name}\s*=.*$", f".param {name}={value}", text)
+        body, count = re.subn(rf"(?im)^\.param\s+{name}\s*=.*$", f".param {name}={value}", body)
         if count != 1:
             raise BlockError(f"{title}: the deck has no single .param {name} to set")
-    text = deck_body(text, Path.cwd(), extracted)
-    text = re.sub(r"(?im)^\.end\s*\Z", "", text.rstrip())
-    return f"* {title}\n.include {env['header']}\n.include {env['netlist']}\n{text}\n.end\n"
+    try:
+        return compose_deck(body, env, f"* {title}")[0]
+    except ValueError as error:
+        raise BlockError(f"{title}: {error}") from None
 
 
 def start(deck, env, name, params=None):
@@ -38,8 +33,7 @@ def start(deck, env, name, params=None):
     if not source.is_file():
         raise BlockError(f"{source}: no such deck")
     path = folder / f"{name}.sp"
-    path.write_text(compose(source.read_text(), env, f"{name} at {env.get('corner', 'this corner')}", params,
-                            extracted_column(env["netlist"])))
+    path.write_text(compose(source.read_text(), env, f"{name} at {env.get('corner', 'this corner')}", params))
     return start_deck(path, env, name)
 
 
