@@ -21,22 +21,26 @@
 
 VDD VDD 0 {vdd}
 
+* Trapezoidal integration: at tt, ss and ff the settling times moved by 2.3 ns or less against Gear's, in half
+* of the time.
+.option method=trap
+
 * host: clock rising at 5 ns + 20 ns n, reset at power-up with PD high
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VDD 0 hostdrv
-* PD falls 1.1 ns after the rise of cycle 2, rises 1.8 ns into the write of cycle 17, falls 1.1 ns after the rise of cycle 22
-VPD pd_host 0 pwl(0 {vdd} 46.1n {vdd} 46.15n 0 346.8n 0 346.85n {vdd} 446.1n {vdd} 446.15n 0)
+* PD falls 1.1 ns after the rise of cycle 2, rises 1.8 ns into the write of cycle 16, falls 1.1 ns after the rise of cycle 21
+VPD pd_host 0 pwl(0 {vdd} 46.1n {vdd} 46.15n 0 326.8n 0 326.85n {vdd} 426.1n {vdd} 426.15n 0)
 XDPD pd_host PD VDD 0 hostdrv
-* reset at power-up, and again at 470 ns with PD low
-VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd} 470n {vdd} 470.05n 0 472n 0 472.05n {vdd})
+* reset at power-up, and again at 450 ns with PD low
+VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd} 450n {vdd} 450.05n 0 452n 0 452.05n {vdd})
 XDRSTN rstn_host RST_N VDD 0 hostdrv
 
-* write cycle 17: row 3 of the column to 0
-VWE we_host 0 pwl(0 0 342n 0 342.05n {vdd} 362n {vdd} 362.05n 0)
+* write cycle 16: row 3 of the column to 0
+VWE we_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
 XDWE we_host WE VDD 0 hostdrv
-VWROW3 wrow3_host 0 pwl(0 0 342n 0 342.05n {vdd} 362n {vdd} 362.05n 0)
+VWROW3 wrow3_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
 XDWROW3 wrow3_host WROW3 VDD 0 hostdrv
-VWD wd_host 0 pwl(0 {vdd} 342n {vdd} 342.05n 0 362n 0 362.05n {vdd})
+VWD wd_host 0 pwl(0 {vdd} 322n {vdd} 322.05n 0 342n 0 342.05n {vdd})
 XDWD wd_host WDATA0 VDD 0 hostdrv
 XDWROWX 0 WROWX VDD 0 hostdrv
 XDACT0 0 ACT0 VDD 0 hostdrv
@@ -95,18 +99,18 @@ XLREADY READY VDD 0 hostload
 set num_threads=1
 * XSPICE bridges make ngspice cut trtol to 1, which multiplies the time points; 7 is its analog default.
 set xtrtol=7
-tran 200p 790n
+tran 200p 732n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 wrdata wake_pins.txt v(pd) v(rst_n) v(ready) v(vbot) v(tap6)
 wrdata wake.txt v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(xcol.xcell0.q) v(xcol.xcell1.q) v(xcol.xcell2.q) v(xcol.xcell3.q) v(xcol.xcell4.q) v(xcol.xcell5.q) v(xcol.xcell6.q) v(xcol.xcell7.q) v(xcol.xcell8.q) v(xcol.xcell9.q) v(xcol.xcell10.q) v(xcol.xcell11.q) v(xcol.xcell12.q) v(xcol.xcell13.q) v(xcol.xcell14.q) v(xcol.xcell15.q)
-meas tran ready_end find v(ready) at=788n
+meas tran ready_end find v(ready) at=730n
 
 * READY after each release, to read against the ladder's settling
 meas tran ready_first when v(ready)=$&half rise=1 from=46.1n
-meas tran ready_second when v(ready)=$&half rise=1 from=472n
+meas tran ready_second when v(ready)=$&half rise=1 from=452n
 let ready_ns = (ready_first - 46.1n) * 1e9
-let ready_reset_ns = (ready_second - 472n) * 1e9
+let ready_reset_ns = (ready_second - 452n) * 1e9
 echo "ready_ns = $&ready_ns"
 echo "ready_reset_ns = $&ready_reset_ns"
 .endc

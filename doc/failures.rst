@@ -154,8 +154,11 @@ Model: comparator offsets read as 19 mV at ss
   drives the fourteen comparators of two flashes, and the nominal ss offset reads 1.6 mV. The latch's dependence
   on the strobe's edge is listed with the comparator budgets.
 
-Buffer bench: no progress under trapezoidal integration at ss
+Trapezoidal integration: where it does not serve
   Trapezoidal integration took the mac bench from about 610 s to 470 s at tt with every level within 0.8 mV of
   Gear's, but with it set for every bench the buffer bench's start-up transient at ss ran for minutes without
-  ending (Gear: 4 s). Gear stays the rule; the mac, trim and whole benches and the model's slice choose
-  trapezoidal integration themselves.
+  ending (Gear: 4 s). In the whole bench with the planted replica fault it stopped at tt with "timestep too small"
+  on a host driver's inner node (with Gear it ran and read 5 code errors). Gear stays the rule; the decks that were
+  checked with trapezoidal integration (mac, write, wake and the model's reference, offset and slice) choose it
+  themselves, and so does the whole bench, which ran at all five corners and with the flash B fault under it. The
+  trim bench, which the replica fault is aimed at, keeps Gear; both host-stepped benches run at reltol 1e-3.

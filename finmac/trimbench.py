@@ -14,9 +14,9 @@ def main():
     env = environment()
     cycles = WARM_UP + trim.BUDGET + 8
     # The codes need the levels to within a few mV of their quarter-step margins (17 mV or more in the mac bench),
-    # so the trim bench runs at reltol 1e-3 with trapezoidal integration, as the whole bench does; the levels
-    # themselves are judged in the mac bench at 1e-4.
-    host = Host(Path("benches/trim.sp").read_text(), cycles, env, "trim", options=["reltol=1e-3", "method=trap"])
+    # so the trim bench runs at reltol 1e-3 as the whole bench does; the levels themselves are judged in the mac
+    # bench at 1e-4.
+    host = Host(Path("benches/trim.sp").read_text(), cycles, env, "trim", options=["reltol=1e-3"])
 
     def convert(code, macs):
         codes = []

@@ -38,8 +38,8 @@ def idle_pins():
 def main():
     env = environment()
     cycles = FIRST_ACTIVE + WRITTEN_ROWS + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
-    # The whole macro runs at ngspice's default reltol of 1e-3 with trapezoidal integration, which together take
-    # about two fifths of the time. The level and spacing figures come from the mac bench at 1e-4.
+    # The whole macro runs at ngspice's default reltol of 1e-3 with trapezoidal integration, checked at the five
+    # corners and with the flash B fault; the level and spacing figures come from the mac bench at 1e-4.
     host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3", "method=trap"])
     mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
 

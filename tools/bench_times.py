@@ -8,7 +8,8 @@ from pathlib import Path
 
 
 def run_seconds(run):
-    stamps = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
+    # a link (the wake bench's link to the sequencer's compiled model) carries its target's time, not the run's
+    stamps = [path.stat().st_mtime for path in run.iterdir() if path.is_file() and not path.is_symlink()]
     return max(stamps) - min(stamps) if stamps else 0.0
 
 

@@ -131,13 +131,15 @@ window, so part of that spread is common to the levels and the taps. doc/level_s
 | retention | the macro in power-down with the sequencer as transistors, CLK stopped, run by finmac/deckbench.py | idd_ua, seq_ua |
 | buffer | the buffer with its ladder and bias load, loop broken at the inverting input | phase_margin_deg, tail voltage |
 | comparator | one comparator on a slow ramp, and a flash's seven on a shared precharged node | offset_mv, decision_ns, kick_mv, memory_mv, tail_mv |
-| model | block runs (read current, capacitances, comparator population, noise, trim step, taps) and the slice, then the Python model | spacing_error_pct, code_error_pct, untrimmed_error_pct |
+| model | block runs (read current, capacitances, comparator population, noise, trim step, taps) and the first pass of the slice (MAC 0 to 7), then the Python model | spacing_error_pct, code_error_pct, untrimmed_error_pct |
 | logic | rtl/tb: the self-checking testbench in Icarus and Verilator, and the reset test in Icarus | failures, unknown_outputs |
 | flow | the sequencer through OpenROAD-flow-scripts on sg13g2_stdcell to routing, timed at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns |
 | nbl (column.toml) | the nbl bench on the drawn column alone, with DRC and LVS | undershoot_mv |
 
 Benches use TSTEP 200 ps (50 ps for write and nbl) with the step left to the simulator, one ngspice thread, the KLU
-solver and rshunt=1e12.
+solver, rshunt=1e12 and reltol 1e-4. The mac, write and wake decks and the model's slice, reference and offset runs
+and the whole bench use trapezoidal integration, each checked against Gear (doc/failures.rst); the rest keep Gear.
+The host-stepped trim and whole benches run at reltol 1e-3, since they judge codes, not levels.
 
 CPU time of each bench in the last CI run (8 cores): wake 10589 s over 5 runs, model 6273 s over 15, whole 6109 s
 over 5, write 4491 s over 400, trim 2889 s over 5, mac 2737 s over 5, retention 187 s, nbl 57 s, flow 48 s, buffer
