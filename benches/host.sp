@@ -15,11 +15,3 @@ XN2 OUT B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XP OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XN OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends hostload
-
-* the sequencer's output stage: two inverters from its cell library's drive range
-.subckt seqdrv IN OUT VDD VSS
-XP1 B IN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
-XN1 B IN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XP2 OUT B VDD VDD sg13_lv_pmos w=1.68u l=0.13u
-XN2 OUT B VSS VSS sg13_lv_nmos w=0.84u l=0.13u
-.ends seqdrv

@@ -18,6 +18,8 @@
 .include ../ip/ladder.sp
 .include $ROOT/benches/host.sp
 .include $ROOT/benches/slice.sp
+.include $ROOT/build/rtl/seq_cells.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 VDD VDD 0 {vdd}
 
@@ -63,15 +65,9 @@ XDTRIM0 0 TRIM0 VDD 0 hostdrv
 XDTRIM1 0 TRIM1 VDD 0 hostdrv
 XDTRIM2 VDD TRIM2 VDD 0 hostdrv
 
-* sequencer in Icarus, driving EN through its output stage
-ASEQIN [CLK RST_N PD] [clk_d rstn_d pd_d] seqin
-.model seqin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-ASEQ [clk_d rstn_d pd_d] [en_d ready_d] seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"] delay=10p
-ASEQOUT [en_d ready_d] [en_seq ready_seq] seqout
-.model seqout dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-XDEN en_seq EN VDD 0 seqdrv
-XDREADY ready_seq READY VDD 0 seqdrv
+* sequencer as synthesised onto sg13g2_stdcell, driving EN and READY itself, as in the whole bench
+* (in d_cosim, Icarus stopped an sf run with "time reversal" when the simulator stepped back)
+XSEQ CLK RST_N PD EN READY VDD 0 seq
 XLREADY READY VDD 0 hostload
 
 * a long power-down has drained the hold capacitor
@@ -97,8 +93,6 @@ XLREADY READY VDD 0 hostload
 
 .control
 set num_threads=1
-* XSPICE bridges make ngspice cut trtol to 1, which multiplies the time points; 7 is its analog default.
-set xtrtol=7
 tran 200p 732n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

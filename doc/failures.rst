@@ -88,6 +88,12 @@ Whole bench at ff: time reversal in the co-simulated sequencer
   apart. The whole bench now holds the sequencer as synthesised onto sg13g2_stdcell, as transistors, which also
   puts its own drive and leakage on the macro's supply. The ff run then gave 0 errors.
 
+Wake bench at sf: the same time reversal under trapezoidal integration
+  With trapezoidal integration the wake bench ran at tt, ss, ff and fs in about half of Gear's time, but at sf it
+  stopped at 485 ns with "time reversal in Icarus Shim VPI", as the whole bench had at ff. The wake bench now holds
+  the synthesised sequencer as sg13g2_stdcell transistors too, so no bench co-simulates the sequencer; the RTL
+  itself is judged by the logic bench in Icarus and Verilator.
+
 Sequencer: READY high for one clock after EN fell
   The sequencer's testbench found that READY was cleared only at the rise after EN fell, so READY stayed high for
   one clock with the ladder already off, and a PD rise in the eighth settling clock gave a one-cycle READY pulse.

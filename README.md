@@ -126,7 +126,7 @@ window, so part of that spread is common to the levels and the taps. doc/level_s
 | nbl | the same circuit | undershoot_mv of each polarity, ngnd_to_bst_ps |
 | mac | slice: ctrl, 16 row drivers, one column of ones through mux A, trimdac, flash A, replica, buffer, ladder | every level, margins to the taps, min_spacing_mv, cycle_ns, pedestal_mv, kick_input_mv, replica_error_mv |
 | trim | the slice, stepped cycle by cycle by the product trim search (finmac/trim.py) | code, errors_before, errors_after |
-| wake | the slice with the sequencer in d_cosim: PD release, PD raised during a write, RST_N pulsed with PD low | settle_ns, data_errors, ready_ns |
+| wake | the slice with the synthesised sequencer as sg13g2_stdcell transistors: PD release, PD raised during a write, RST_N pulsed with PD low | settle_ns, data_errors, ready_ns |
 | whole | the macro and the sequencer as sg13g2_stdcell transistors, stepped by finmac/wholebench.py | errors, active_uw, the codes |
 | retention | the macro in power-down with the sequencer as transistors, CLK stopped, run by finmac/deckbench.py | idd_ua, seq_ua |
 | buffer | the buffer with its ladder and bias load, loop broken at the inverting input | phase_margin_deg, tail voltage |
