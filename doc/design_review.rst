@@ -28,7 +28,9 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
      - nbl bench undershoot_mv at five corners
    * - DR-4: CSEL 0 to 3 leaves half of each converter's comparators unexercised
      - medium
-     - the whole bench runs CSEL 0, 7, 1, 2, 3
+     - the whole bench converts CSEL 0 to 7 at the trim code (the search's first pass where it keeps the centre
+       code, else a pass of CSEL 0, 7, 1, 2, 3), so every MAC value passes through both converters and every
+       select bit toggles
      - whole bench codes at five corners; planted fault flashb_tap (flash B's fifth comparator on TAP4), which
        the whole bench at tt catches (converter B read MAC 4 as 5 on a patched copy)
    * - DR-5: span errors (buffer offset, pedestal, load mismatch, bow) survive the common trim

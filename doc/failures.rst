@@ -168,3 +168,12 @@ Trapezoidal integration: where it does not serve
   checked with trapezoidal integration (mac, write, wake and the model's reference, offset and slice) choose it
   themselves, and so does the whole bench, which ran at all five corners and with the flash B fault under it. The
   trim bench, which the replica fault is aimed at, keeps Gear; both host-stepped benches run at reltol 1e-3.
+
+Model fault: no figure at ss on the patched copy
+  With the planted replica fault, two of the ten patched model runs at ss stopped with "the held level still
+  moves by -9.7 mV a cycle": a replica stack drawing several times its share pulls the hold capacitor far down,
+  and at ss the sample-and-hold had not settled by the tenth cycle, which the reference deck reads. The check
+  then saw errors, not failures, and did not count the fault as caught. Where the held level still moves at the
+  tenth cycle, the model now runs the reference deck again to the twentieth; an unpatched run settles by the
+  tenth and never takes the longer run.
+

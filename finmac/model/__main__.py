@@ -18,6 +18,7 @@ from finmac.waves import WaveError
 # The bench's over-range cycle and second pass test the column's memory, which the level law has no term for.
 SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7"
 SLICE_NS = 330
+REFERENCE_CYCLES = 10
 STACKS = 40
 STACKS_PER_VOLTAGE = 4
 COPIES = 28
@@ -46,6 +47,26 @@ def slice_spacing(env):
     return smallest, steps, errors
 
 
+def settled_reference(text, env):
+    """The reference run's record once its held level has settled: the deck reads its tenth cycle, and where the
+    held level still moves there by more than the fit takes (a replica far from the column, as with the planted
+    replica fault at ss), the run is made again to the twentieth cycle."""
+    try:
+        fit.reference(text)
+        return text
+    except fit.FitError as error:
+        if "still moves" not in str(error):
+            raise
+    deck = Path("benches/model/reference.sp").read_text()
+    deck, reads = re.subn(rf"\b(rise|fall)={REFERENCE_CYCLES}\b", rf"\1={2 * REFERENCE_CYCLES}", deck)
+    deck, stops = re.subn(r"(?m)^tran 200p 205n$", "tran 200p 405n", deck)
+    if not reads or stops != 1:
+        raise runs.BlockError("benches/model/reference.sp: no 'tran 200p 205n' and tenth-cycle reads to lengthen")
+    path = Path(env["folder"]) / "reference_long_source.sp"
+    path.write_text(deck)
+    return runs.run(path, env, "reference_long")
+
+
 def simulate(env, with_slice):
     """Every block run, two ngspice runs at a time: beside the blocks in turn runs the slice, or in a mismatch
     sample the reference, which the capacitance run then waits for."""
@@ -61,6 +82,7 @@ def simulate(env, with_slice):
         if not with_slice:
             texts["reference"] = runs.finish(side)
             side = None
+        texts["reference"] = settled_reference(texts["reference"], env)
         bottom = fit.reference(texts["reference"]).taps[-1]
         texts["load"] = runs.run("benches/model/load.sp", env, "load", {"vbot": f"{bottom:.5f}"})
     except (runs.BlockError, fit.FitError):

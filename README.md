@@ -92,7 +92,7 @@ bash .ci/run        # the tests: installs what it needs, then make check (pytest
 `make check` runs the same tests on a machine that has everything installed. Single benches run through
 `signoff sim`: `make typ VDD=1.2 TEMP=27`, `make mc CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff TEMP=85`,
 `make wake`, `make layout extract pex`, `make model`, `make logic` and `make writesweep`. The whole bench takes
-about 15 minutes of one core, so `make typ` is slow. The plot scripts in tools/ need matplotlib.
+about 11 minutes of one core, so `make typ` is slow. The plot scripts in tools/ need matplotlib.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, so the design is not
