@@ -111,9 +111,9 @@ and none of the 160 samples was. The table is in the write sweep document.
 
 .. image:: write_sweep.png
 
-The wake-up at tt from the PD release to READY, with VBOT and the lowest tap, from the wake bench of the CI run.
-The ladder is within 10 mV 146 ns after PD falls, and READY follows 11 clocks after the release (two for the
-synchroniser and nine for the counter), so a host that waits for READY never reads a settling ladder.
+The wake-up at tt from the PD release to READY, with VBOT and the lowest tap, from the wake bench of the CI run
+(the sequencer as sg13g2_stdcell transistors). The ladder is within 10 mV 170.3 ns after PD falls, and READY follows
+219 ns (11 clocks) after the release, so a host that waits for READY never reads a settling ladder.
 
 .. image:: wake.png
 

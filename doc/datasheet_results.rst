@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from a signoff run's table; edit the generator, not this file.
 
-Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in build/signoff/finmac/spec/table.md). The model rows are not measured because ss gives no figure; at tt, ff, sf and fs the same run gave 0.29 to 9.76 % spacing error and 0 to 0.112 % code errors after trim over two samples each.
+Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in build/signoff/finmac/spec/table.md).
 
 .. list-table::
    :header-rows: 1
@@ -27,11 +27,11 @@ Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in b
      - met on the schematic
    * - Minimum spacing between adjacent MAC levels
      - at least 50
-     - 67.25 mV (range 67.25 to 87.36, worst at ss)
+     - 65.33 mV (range 65.33 to 87.59, worst at ss)
      - met on the schematic
    * - MAC-and-convert cycle
      - at most 20
-     - 12.033 ns (range 10.897 to 12.033, worst at ss)
+     - 12.032 ns (range 10.897 to 12.032, worst at ss)
      - met on the schematic
    * - Code errors for MAC 0 to 7 after trim (extracted column, schematic converters)
      - at most 0
@@ -39,7 +39,7 @@ Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in b
      - met on the schematic
    * - Power-down release to the ladder within 10 mV
      - at most 200
-     - 163.7 ns (range 93.9 to 163.7, worst at ss)
+     - 178.6 ns (range 114.4 to 178.6, worst at ss)
      - met on the schematic
    * - Retained bits lost across power-down and wake-up
      - at most 0
@@ -51,7 +51,7 @@ Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in b
      - missed on the schematic
    * - Active power at 50 MHz
      - at most 600
-     - 590 uW at tt
+     - 577.6 uW at tt
      - met on the schematic
    * - Whole circuit at typical: pattern and MAC code errors after trim
      - at most 0
@@ -67,16 +67,16 @@ Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in b
      - met on the schematic
    * - Model minimum level spacing against the transistors'
      - at most 10
-     - no figure
-     - not measured
+     - 3.097 % (range 0.056 to 3.097, worst at ss)
+     - met on the schematic
    * - Model code errors after trim, 1,000 mismatch samples
      - at most 1
-     - no figure
-     - not measured
+     - 0.7758 % (range 0 to 0.7758, worst at ss sample 2)
+     - met on the schematic
    * - Model code errors before trim (stretch)
      - at most 5
-     - no figure
-     - not measured (stretch)
+     - 0.8281 % (range 0 to 0.8281, worst at ss sample 2)
+     - met on the schematic (stretch)
    * - Self-checking sequencer bench failures (Icarus and Verilator)
      - at most 0
      - 0 at tt

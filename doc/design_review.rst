@@ -37,16 +37,18 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
      - high
      - buffer offset budget, dummy on the sample switch, the replica load built from the column path's own cells
      - trim bench errors_before and errors_after; the model's span and bow terms and its code errors over 1,000
-       samples (model rows, met at tt, ff, sf and fs, no figure at ss, listed); planted fault replica_read_length
+       samples (model rows met at all five corners in CI: spacing error 0.056 to 3.1 %, code errors after trim
+       0 to 0.78 %); planted fault replica_read_length, caught by the model's code errors and by the trim bench
    * - DR-6: EN rose only on a PD falling edge, so a reset with PD low never raised READY
      - high
      - EN follows the synchronised PD level after reset, and the READY counter restarts at every rise of EN
-     - wake bench (RST_N pulsed with PD low): the ladder settled 115 ns after the reset at tt; logic bench in
-       Icarus and Verilator (RST_N pulsed with PD high and low, 0 failures) and the Icarus reset test
+     - wake bench (RST_N pulsed with PD low, the sequencer as sg13g2_stdcell transistors): the ladder settled
+       131.7 ns after the reset at tt and 114.4 to 167.1 ns over the five corners (CI); logic bench in Icarus and
+       Verilator (RST_N pulsed with PD high and low, 0 failures) and the Icarus reset test
    * - DR-7: PD during a write cut the wordline short
      - medium
      - PD is taken at a CLK rise and ctrl registers EN at the cycle start, so an open write always completes
-     - wake bench data_errors with PD raised 1.8 ns into a write: 0 at tt
+     - wake bench data_errors with PD raised 1.8 ns into a write: 0 at all five corners (CI)
    * - DR-8: a column of ones with sixteen rows active leaves 11 mV on the next MAC
      - medium
      - RBL and converter-input precharge devices of 8 um each, for a node of about 600 fF from 0 V within PRE at fs

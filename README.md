@@ -39,7 +39,7 @@ of the bench is a schematic; every bench that holds the column simulates its ext
 
 <!-- results: written by tools/results_table.py -->
 
-Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in build/signoff/finmac/spec/table.md). The model rows are not measured because ss gives no figure; at tt, ff, sf and fs the same run gave 0.29 to 9.76 % spacing error and 0 to 0.112 % code errors after trim over two samples each.
+Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in build/signoff/finmac/spec/table.md).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -47,19 +47,19 @@ Run: CI, bash .ci/run on a clean clone of commit 5981e62 (per-corner values in b
 | Unselected cells upset in the written column, same samples | at most 0 | 0 at ss sample 1 | met on the schematic |
 | Write failures at 1.0 V (stretch) | at most 0 | 0 at ss vdd=1.0 sample 1 | met on the schematic (stretch) |
 | NBL undershoot of the low write bitline | at least -250, at most -100 | -132.69 mV (range -167.44 to -132.69, worst at sf) | met on the schematic |
-| Minimum spacing between adjacent MAC levels | at least 50 | 67.25 mV (range 67.25 to 87.36, worst at ss) | met on the schematic |
-| MAC-and-convert cycle | at most 20 | 12.033 ns (range 10.897 to 12.033, worst at ss) | met on the schematic |
+| Minimum spacing between adjacent MAC levels | at least 50 | 65.33 mV (range 65.33 to 87.59, worst at ss) | met on the schematic |
+| MAC-and-convert cycle | at most 20 | 12.032 ns (range 10.897 to 12.032, worst at ss) | met on the schematic |
 | Code errors for MAC 0 to 7 after trim (extracted column, schematic converters) | at most 0 | 0 at tt | met on the schematic |
-| Power-down release to the ladder within 10 mV | at most 200 | 163.7 ns (range 93.9 to 163.7, worst at ss) | met on the schematic |
+| Power-down release to the ladder within 10 mV | at most 200 | 178.6 ns (range 114.4 to 178.6, worst at ss) | met on the schematic |
 | Retained bits lost across power-down and wake-up | at most 0 | 0 at tt | met on the schematic |
 | Retention current in power-down | at most 1.5 | 3.3868 uA at ff | missed on the schematic |
-| Active power at 50 MHz | at most 600 | 590 uW at tt | met on the schematic |
+| Active power at 50 MHz | at most 600 | 577.6 uW at tt | met on the schematic |
 | Whole circuit at typical: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Whole circuit at every corner: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Phase margin of the replica buffer loop with its ladder load | at least 45 | 64.27 deg (range 64.27 to 74.413, worst at ff) | met on the schematic |
-| Model minimum level spacing against the transistors' | at most 10 | no figure | not measured |
-| Model code errors after trim, 1,000 mismatch samples | at most 1 | no figure | not measured |
-| Model code errors before trim (stretch) | at most 5 | no figure | not measured (stretch) |
+| Model minimum level spacing against the transistors' | at most 10 | 3.097 % (range 0.056 to 3.097, worst at ss) | met on the schematic |
+| Model code errors after trim, 1,000 mismatch samples | at most 1 | 0.7758 % (range 0 to 0.7758, worst at ss sample 2) | met on the schematic |
+| Model code errors before trim (stretch) | at most 5 | 0.8281 % (range 0 to 0.8281, worst at ss sample 2) | met on the schematic (stretch) |
 | Self-checking sequencer bench failures (Icarus and Verilator) | at most 0 | 0 at tt | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 at tt | met |
 | Routing violations of the sequencer (OpenROAD, sg13g2_stdcell) | at most 0 | 0 at tt | met |
@@ -74,7 +74,7 @@ More figures, each with the run that made it:
 |---|---|---|
 | drawn column | 10.80 um x 105.68 um; DRC 0 errors, LVS match (155 devices, 40 ports) | `signoff run signoff/column.toml` (CI) |
 | column wiring, extracted against the 10 fF estimate each | RBL 12.7 fF, WBL 16.6 fF, WBLB 14.6 fF | Magic extraction in `signoff run signoff/column.toml` |
-| NBL undershoot on the column alone | -167.2 to -132.7 mV (worst at sf) | CI, signoff/column.toml, five corners, extracted |
+| NBL undershoot on the column alone | -167.4 to -132.7 mV (worst at sf) | CI, signoff/column.toml, five corners, extracted |
 | sequencer | 0 failures in Icarus and Verilator, 0 unknown outputs after reset | CI, logic bench |
 | sequencer flow | routed with 0 violations; setup slack 4.428 ns, hold slack 0.129 ns (slow and fast, 5 % derate) | CI, flow bench |
 | crossings of the ranges | every row met at the five crossings | doc/crossings.rst, schematic converters, extracted column |
@@ -141,10 +141,11 @@ solver, rshunt=1e12 and reltol 1e-4. The mac, write and wake decks and the model
 and the whole bench use trapezoidal integration, each checked against Gear (doc/failures.rst); the rest keep Gear.
 The host-stepped trim and whole benches run at reltol 1e-3, since they judge codes, not levels.
 
-CPU time of each bench in the last CI run (8 cores): wake 10589 s over 5 runs, model 6273 s over 15, whole 6109 s
-over 5, write 4491 s over 400, trim 2889 s over 5, mac 2737 s over 5, retention 187 s, nbl 57 s, flow 48 s, buffer
-20 s, logic 7 s. The spec check took 59 minutes and the four planted faults 33 more, so .ci/run took 93 minutes,
-over the 60 minutes the project aims at.
+Run time of each bench in the last CI run (commit 5a2ce6f, 8 cores; seconds from a run's deck to its last log
+line, summed over its runs, by tools/bench_times.py): whole 3666 s over 5 runs, write 3629 s over 400, model 3548 s
+over 15 (a nominal model run holds two ngspice runs at a time), wake 3368 s over 5, mac 2020 s over 5, trim 784 s
+over 5, retention 194 s, nbl 51 s, flow 43 s, buffer 16 s, logic 7 s. The spec check took 2268 s and the four
+planted faults 689 s, and .ci/run took 49.7 minutes in all, within the 60 minutes the project allows (the aim is 30).
 
 ## Layout of the project
 
