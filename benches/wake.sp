@@ -23,8 +23,8 @@
 
 VDD VDD 0 {vdd}
 
-* Trapezoidal integration: at tt, ss and ff the settling times moved by 2.3 ns or less against Gear's, in half
-* of the time.
+* Trapezoidal integration: with the sequencer co-simulated it moved the settling times at tt, ss and ff by 2.3 ns
+* or less against Gear's, in half of the time; with the synthesised sequencer it ran at the five corners in CI.
 .option method=trap
 
 * host: clock rising at 5 ns + 20 ns n, reset at power-up with PD high
