@@ -21,6 +21,12 @@ class Result:
     conversions: int
     trail: list = field(default_factory=list)
 
+    @property
+    def kept_first_pass(self):
+        """True where the search kept the code of its first pass, MAC 0 to 7 at the centre, so that those
+        conversions are the ones after trim."""
+        return bool(self.trail) and self.code == self.trail[0][0] and self.trail[0][1] == list(CODES)
+
 
 def search(convert, budget=BUDGET):
     """convert(trim, macs) returns one code per MAC value; the result holds the chosen TRIM."""

@@ -31,11 +31,8 @@ def main():
         for _ in range(WARM_UP):
             host.step()
         result = trim.search(convert)
-        code, macs, codes = result.trail[0]
-        # The search's first pass converts MAC 0 to 7 at the centre code; where the search keeps that code, those
-        # conversions are the ones after trim.
-        reused = result.code == code and macs == list(trim.CODES)
-        after = codes if reused else convert(result.code, list(trim.CODES))
+        reused = result.kept_first_pass
+        after = result.trail[0][2] if reused else convert(result.code, list(trim.CODES))
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -81,18 +81,15 @@ def main():
             raise SimulationError(f"READY still low {READY_WAIT} cycles after the last write")
         ready_cycle = host.cycle
         result = trim.search(convert)
-        code, macs, pairs, first = conversions[0]
-        if result.code == code and macs == list(trim.CODES):
-            # The search kept the centre code after converting MAC 0 to 7 with it, so those eight cycles are
-            # the conversions after trim: A reads every MAC value and B reads 7 - CSEL, and CSEL 0 to 7 toggles
-            # every select bit.
-            selects, after = macs, pairs
-            reused = True
+        reused = result.kept_first_pass
+        if reused:
+            # Those eight cycles are the conversions after trim: A reads every MAC value and B reads 7 - CSEL, and
+            # CSEL 0 to 7 toggles every select bit.
+            _, selects, after, first = conversions[0]
         else:
             first = host.cycle
             selects = SELECTS
             after = [mac_cycle(select, result.code) for select in selects]
-            reused = False
         host.session.command(f"meas tran idd avg i(vdd) from={host.setup_time(first)}n "
                                        f"to={host.setup_time(first + len(selects))}n")
         idd = host.session.scalar("idd")

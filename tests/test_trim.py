@@ -62,3 +62,11 @@ def test_budget_is_never_exceeded():
 def test_short_answer_fails():
     with pytest.raises(ValueError, match="conversions"):
         search(lambda trim, macs: [0])
+
+
+
+def test_first_pass_is_kept_only_where_the_search_stays_at_the_centre():
+    kept = search(converter(0.0))
+    assert kept.code == CENTRE and kept.kept_first_pass
+    moved = search(converter(0.6))
+    assert moved.code != CENTRE and not moved.kept_first_pass

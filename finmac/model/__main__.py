@@ -54,9 +54,8 @@ def settled_reference(text, env):
     try:
         fit.reference(text)
         return text
-    except fit.FitError as error:
-        if "still moves" not in str(error):
-            raise
+    except fit.Unsettled:
+        pass
     deck = Path("benches/model/reference.sp").read_text()
     deck, reads = re.subn(rf"\b(rise|fall)={REFERENCE_CYCLES}\b", rf"\1={2 * REFERENCE_CYCLES}", deck)
     deck, stops = re.subn(r"(?m)^tran 200p 205n$", "tran 200p 405n", deck)

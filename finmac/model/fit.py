@@ -12,6 +12,10 @@ class FitError(ValueError):
     """A block run's output is missing, garbled or outside what the model can use."""
 
 
+class Unsettled(FitError):
+    """The reference run's held level still moved at the cycle it was read."""
+
+
 def records(text, key, width):
     """The rows 'key v1 v2 ...' of a run's log, each with exactly width numbers."""
     rows = []
@@ -186,7 +190,7 @@ def reference(log):
     if np.any(np.diff(np.concatenate([[supply], taps])) >= 0):
         raise FitError("the taps do not fall from the supply to VBOT")
     if abs(held - previous) > 2e-3:
-        raise FitError(f"the held level still moves by {(held - previous) * 1e3:.1f} mV a cycle")
+        raise Unsettled(f"the held level still moves by {(held - previous) * 1e3:.1f} mV a cycle")
     return Reference(supply, window, start, idle, evaluated, held, previous, taps)
 
 
