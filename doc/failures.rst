@@ -92,7 +92,9 @@ Wake bench at sf: the same time reversal under trapezoidal integration
   With trapezoidal integration the wake bench ran at tt, ss, ff and fs in about half of Gear's time, but at sf it
   stopped at 485 ns with "time reversal in Icarus Shim VPI", as the whole bench had at ff. The wake bench now holds
   the synthesised sequencer as sg13g2_stdcell transistors too, so no bench co-simulates the sequencer; the RTL
-  itself is judged by the logic bench in Icarus and Verilator.
+  itself is judged by the logic bench in Icarus and Verilator. With the sequencer as transistors every settling
+  time grew by about 20 ns (worst 178.6 ns at ss, limit 200 ns), and the ladder starts to move about one clock
+  later in the tt waveform; the cause is not isolated yet.
 
 Sequencer: READY high for one clock after EN fell
   The sequencer's testbench found that READY was cleared only at the rise after EN fell, so READY stayed high for
@@ -176,4 +178,18 @@ Model fault: no figure at ss on the patched copy
   then saw errors, not failures, and did not count the fault as caught. Where the held level still moves at the
   tenth cycle, the model now runs the reference deck again to the twentieth; an unpatched run settles by the
   tenth and never takes the longer run.
+
+Faster settings that did not hold
+  - reltol 1e-3 in the mac bench moved level 7 at tt by 7.5 to 10 mV and the smallest step from 74.69 to 66.63 mV,
+    and reltol 3e-4 with trapezoidal integration moved level 7 by 7 mV, so the mac bench stays at 1e-4.
+  - reltol 1e-3 in the wake bench stopped at ss with "timestep too small" on CLK at 276 ns; the wake bench stays at
+    1e-4.
+  - The write run cut from 10.5 ns to 7 ns was not landed: WEN closes only about 7.2 ns after the clock rise at ss,
+    and the bitlines must be restored before the stored states are read.
+  - The model's reference deck was started with ctrl's enable flop preset (.ic) to skip the buffer's start-up; the
+    operating point at ss then failed on a floating node of the timing bitline's load copy, and as a .nodeset the
+    preset did not take. Holding the buffer and ladder enabled from a host pin left the first five cycles as they
+    were, since the first sample lands near VDD. The deck still reads its tenth cycle.
+  - An instance multiplier (m=16) on the sixteen idle row drivers of that deck stopped ngspice with a fatal error,
+    so they stay sixteen instances.
 
