@@ -10,7 +10,12 @@ AT_FLAG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 all: rtl
 
-rtl: build/rtl/seq.vvp build/rtl/seq_cells.sp
+rtl: build/rtl/seq.vvp build/rtl/seq_cells.sp build/kit/sg13g2_stdcell.spice
+
+# The standard cells' transistor netlist, copied from the kit, since decks name no kit path.
+build/kit/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+	mkdir -p build/kit
+	cp $< $@
 
 build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl

@@ -81,7 +81,7 @@ XDACT14 act14_host ACT14 VDD 0 hostdrv
 VACT15 act15_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
 XDACT15 act15_host ACT15 VDD 0 hostdrv
 
-.save v(vdd) v(clk) v(stb) v(win) v(va) v(qa0) v(qa1) v(qa2) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(vbot)
+.save v(vdd) v(clk) v(stb) v(win) v(va) v(rvss0) v(qa0) v(qa1) v(qa2) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(vbot)
 
 .control
 set num_threads=1
@@ -113,5 +113,10 @@ let kick_input_mv = 1000 * (in_decide - in_before)
 let kick_tap_mv = 1000 * (tap_decide - tap_before)
 echo "kick_input_mv = $&kick_input_mv"
 echo "kick_tap_mv = $&kick_tap_mv"
+
+* read-ground rise of the column at MAC 7, first pass
+meas tran footer max v(rvss0) from=305n to=315n
+let footer_mv = 1000 * footer
+echo "footer_mv = $&footer_mv"
 .endc
 .end

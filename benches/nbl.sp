@@ -29,7 +29,7 @@ XDZERO zero_host d0 vdd 0 hostdrv
 XRBIAS vdd vbn 0 rppd w=0.5u l=90.4u b=0 $ 46 kohm, about 16 uA at tt as in the buffer
 XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 
-Xctrl clk en we vbn preb win smp stb wpl wen ngnd bst ena enab vdd 0 ctrl
+Xctrl clk en we vbn preb win smp stb wpl wen ngnd bst ena enab foot off vwl vdd 0 ctrl
 * idle state before the first clock rise
 * Left free, the delay line's RC nodes made the operating point fail in about half the mismatch
 * samples, so they start at their clock-low values. The input flops start at 0, as after a MAC cycle.
@@ -70,8 +70,8 @@ Xpre18 preb vdd vdd precharge
 Cwire_preb preb 0 14f
 
 * row drivers: row 7 selected, row 6 idle
-Xdriver6 0 0 win wpl rwl6 wwl6 vdd 0 wldrv
-Xdriver7 0 vdd win wpl rwl7 wwl7 vdd 0 wldrv
+Xdriver6 0 0 win wpl off rwl6 wwl6 vwl 0 wldrv
+Xdriver7 0 vdd win wpl off rwl7 wwl7 vwl 0 wldrv
 * The other 14 drivers and the window copy load WPL with 5.4 fF and WIN with 4.4 fF each at tt
 * (5.1 to 5.7 and 4.2 to 4.7 fF from ss to ff). Their wordlines stay low and are tied to ground here.
 XCWPL wpl 0 cap_cmim w=7u l=7u $ 76 fF, 14 x 5.4 fF
@@ -81,8 +81,8 @@ Cwire_wpl wpl 0 8f
 Cwire_win win 0 8f
 
 * columns written to 1 and to 0
-Xcolumn1 0 0 0 0 0 0 wwl6 wwl7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl6 rwl7 0 0 0 0 0 0 0 0 d1 wen ngnd bst preb rbl1 vdd 0 column
-Xcolumn0 0 0 0 0 0 0 wwl6 wwl7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl6 rwl7 0 0 0 0 0 0 0 0 d0 wen ngnd bst preb rbl0 vdd 0 column
+Xcolumn1 0 0 0 0 0 0 wwl6 wwl7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl6 rwl7 0 0 0 0 0 0 0 0 d1 wen ngnd bst preb foot rbl1 rvss1 vdd vdd 0 column
+Xcolumn0 0 0 0 0 0 0 wwl6 wwl7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl6 rwl7 0 0 0 0 0 0 0 0 d0 wen ngnd bst preb foot rbl0 rvss0 vdd vdd 0 column
 
 * the other 14 cells of the selected row
 * Each loads WWL with 0.9 fF at tt (0.84 to 0.92 fF from ss to ff).

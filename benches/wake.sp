@@ -19,7 +19,7 @@
 .include $ROOT/benches/host.sp
 .include $ROOT/benches/slice.sp
 .include $ROOT/build/rtl/seq_cells.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/kit/sg13g2_stdcell.spice
 
 VDD VDD 0 {vdd}
 
@@ -30,8 +30,10 @@ VDD VDD 0 {vdd}
 * host: clock rising at 5 ns + 20 ns n, reset at power-up with PD high
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VDD 0 hostdrv
-* PD falls 1.1 ns after the rise of cycle 2, rises 1.8 ns into the write of cycle 16, falls 1.1 ns after the rise of cycle 21
-VPD pd_host 0 pwl(0 {vdd} 46.1n {vdd} 46.15n 0 326.8n 0 326.85n {vdd} 426.1n {vdd} 426.15n 0)
+* PD falls 1.1 ns after the rise of cycle 2, after a power-down since power-up. It rises 1.8 ns into the
+* write of cycle 16 and falls 1.1 ns after the rise of cycle 18, so the macro is powered down (OFF high)
+* for a single clock and the read grounds come back from part-way up.
+VPD pd_host 0 pwl(0 {vdd} 46.1n {vdd} 46.15n 0 326.8n 0 326.85n {vdd} 366.1n {vdd} 366.15n 0)
 XDPD pd_host PD VDD 0 hostdrv
 * reset at power-up, and again at 450 ns with PD low
 VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd} 450n {vdd} 450.05n 0 452n 0 452.05n {vdd})
@@ -65,6 +67,19 @@ XDTRIM0 0 TRIM0 VDD 0 hostdrv
 XDTRIM1 0 TRIM1 VDD 0 hostdrv
 XDTRIM2 VDD TRIM2 VDD 0 hostdrv
 
+* a sparse column beside the dense one: a single one, in row 12
+XDWS 0 WDS VDD 0 hostdrv
+XSPARSE WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WDS WEN NGND BST PREB FOOT RBLS RVSSS VDD VDD 0 column
+.ic v(xsparse.xcell0.q)=0 v(xsparse.xcell0.qb)={vdd} v(xsparse.xcell1.q)=0 v(xsparse.xcell1.qb)={vdd}
+.ic v(xsparse.xcell2.q)=0 v(xsparse.xcell2.qb)={vdd} v(xsparse.xcell3.q)=0 v(xsparse.xcell3.qb)={vdd}
+.ic v(xsparse.xcell4.q)=0 v(xsparse.xcell4.qb)={vdd} v(xsparse.xcell5.q)=0 v(xsparse.xcell5.qb)={vdd}
+.ic v(xsparse.xcell6.q)=0 v(xsparse.xcell6.qb)={vdd} v(xsparse.xcell7.q)=0 v(xsparse.xcell7.qb)={vdd}
+.ic v(xsparse.xcell8.q)=0 v(xsparse.xcell8.qb)={vdd} v(xsparse.xcell9.q)=0 v(xsparse.xcell9.qb)={vdd}
+.ic v(xsparse.xcell10.q)=0 v(xsparse.xcell10.qb)={vdd} v(xsparse.xcell11.q)=0 v(xsparse.xcell11.qb)={vdd}
+.ic v(xsparse.xcell12.q)={vdd} v(xsparse.xcell12.qb)=0 v(xsparse.xcell13.q)=0 v(xsparse.xcell13.qb)={vdd}
+.ic v(xsparse.xcell14.q)=0 v(xsparse.xcell14.qb)={vdd} v(xsparse.xcell15.q)=0 v(xsparse.xcell15.qb)={vdd}
+
 * sequencer as synthesised onto sg13g2_stdcell, driving EN and READY itself, as in the whole bench
 * (in d_cosim, Icarus stopped an sf run with "time reversal" when the simulator stepped back)
 XSEQ CLK RST_N PD EN READY VDD 0 seq
@@ -72,8 +87,11 @@ XLREADY READY VDD 0 hostload
 
 * a long power-down has drained the hold capacitor
 .ic v(vh)=0
+* The gated supplies start full, since with their headers off they have no operating point of their own.
+.ic v(vwl)={vdd} v(xflasha.vddf)={vdd}
 
 .save v(vdd) v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(ready) v(pd) v(rst_n) v(wwl3)
+.save v(xsparse.xcell12.q)
 .save v(xcol.xcell0.q)
 .save v(xcol.xcell1.q)
 .save v(xcol.xcell2.q)
@@ -107,5 +125,76 @@ let ready_ns = (ready_first - 46.1n) * 1e9
 let ready_reset_ns = (ready_second - 452n) * 1e9
 echo "ready_ns = $&ready_ns"
 echo "ready_reset_ns = $&ready_reset_ns"
+
+* lowest stored one over the run, dense column (row 3 until its write) and sparse column
+meas tran low_sparse min v(xsparse.xcell12.q) from=40n to=730n
+meas tran low_row3 min v(xcol.xcell3.q) from=40n to=320n
+let lowest = low_sparse
+if low_row3 lt lowest
+  let lowest = low_row3
+end
+meas tran low_0 min v(xcol.xcell0.q) from=40n to=730n
+if low_0 lt lowest
+  let lowest = low_0
+end
+meas tran low_1 min v(xcol.xcell1.q) from=40n to=730n
+if low_1 lt lowest
+  let lowest = low_1
+end
+meas tran low_2 min v(xcol.xcell2.q) from=40n to=730n
+if low_2 lt lowest
+  let lowest = low_2
+end
+meas tran low_4 min v(xcol.xcell4.q) from=40n to=730n
+if low_4 lt lowest
+  let lowest = low_4
+end
+meas tran low_5 min v(xcol.xcell5.q) from=40n to=730n
+if low_5 lt lowest
+  let lowest = low_5
+end
+meas tran low_6 min v(xcol.xcell6.q) from=40n to=730n
+if low_6 lt lowest
+  let lowest = low_6
+end
+meas tran low_7 min v(xcol.xcell7.q) from=40n to=730n
+if low_7 lt lowest
+  let lowest = low_7
+end
+meas tran low_8 min v(xcol.xcell8.q) from=40n to=730n
+if low_8 lt lowest
+  let lowest = low_8
+end
+meas tran low_9 min v(xcol.xcell9.q) from=40n to=730n
+if low_9 lt lowest
+  let lowest = low_9
+end
+meas tran low_10 min v(xcol.xcell10.q) from=40n to=730n
+if low_10 lt lowest
+  let lowest = low_10
+end
+meas tran low_11 min v(xcol.xcell11.q) from=40n to=730n
+if low_11 lt lowest
+  let lowest = low_11
+end
+meas tran low_12 min v(xcol.xcell12.q) from=40n to=730n
+if low_12 lt lowest
+  let lowest = low_12
+end
+meas tran low_13 min v(xcol.xcell13.q) from=40n to=730n
+if low_13 lt lowest
+  let lowest = low_13
+end
+meas tran low_14 min v(xcol.xcell14.q) from=40n to=730n
+if low_14 lt lowest
+  let lowest = low_14
+end
+meas tran low_15 min v(xcol.xcell15.q) from=40n to=730n
+if low_15 lt lowest
+  let lowest = low_15
+end
+let lowest_one_vdd = lowest / supply
+echo "lowest_one_v = $&lowest"
+echo "lowest_one_vdd = $&lowest_one_vdd"
 .endc
 .end

@@ -4,7 +4,7 @@
 .include $ROOT/ip/array.sp
 .include $ROOT/ip/finmac.sp
 .include $ROOT/build/rtl/seq_cells.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/kit/sg13g2_stdcell.spice
 
 VDD VDD 0 {vdd}
 * the host's drivers and loads have a supply of their own, so i(vdd) is the macro's alone
@@ -136,7 +136,7 @@ XDWE we_host WE VHOST 0 hostdrv
 XTOP CLK EN WE ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
 + WROW0 WROW1 WROW2 WROW3 WROW4 WROW5 WROW6 WROW7 WROW8 WROW9 WROW10 WROW11 WROW12 WROW13 WROW14 WROW15
 + WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
-+ CSEL0 CSEL1 CSEL2 TRIM0 TRIM1 TRIM2 QA0 QA1 QA2 QB0 QB1 QB2 VDD 0 finmac
++ CSEL0 CSEL1 CSEL2 TRIM0 TRIM1 TRIM2 QA0 QA1 QA2 QB0 QB1 QB2 VDD VDD VDD VDD VDD VDD 0 finmac
 XLQA0 QA0 VHOST 0 hostload
 XLQA1 QA1 VHOST 0 hostload
 XLQA2 QA2 VHOST 0 hostload

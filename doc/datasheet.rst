@@ -40,10 +40,12 @@ Ports
 =========================  =====  =================================================================================
 Port                       Dir    Function
 =========================  =====  =================================================================================
-VDD, VSS                   power  1.08 V to 1.32 V; the array stays on VDD in power-down
+VDD, VSS                   power  1.08 V to 1.32 V; the array stays on VDD in power-down (the macro's
+                                  VDDC, VDDP, VDDM, VDDQ and VDDR pins are block groups of VDD, tied to it)
 CLK                        in     50 MHz clock, one MAC or one write per cycle
 RST_N                      in     asynchronous reset of the sequencer, active low
-PD                         in     power-down with retention while high, taken at a CLK rise
+PD                         in     power-down with retention while high, taken at a CLK rise; CLK runs for
+                                  three rises after PD rises before it may stop
 READY                      out    high once the ladder has settled after PD falls (nine clocks after EN rises)
 ACT[15:0]                  in     row activations; more than seven active rows give code 7 and leave the next
                                   cycle clean
@@ -56,8 +58,8 @@ QA[2:0], QB[2:0]           out    MAC codes of converters A and B
 Timing
 ------
 
-Inputs are held from 1 ns before CLK rises until 1 ns after it falls. CLK must run for two cycles after PD changes,
-and a write is accepted from the third CLK rise after PD falls.
+Inputs are held from 1 ns before CLK rises until 1 ns after it falls. CLK must run for three rises after PD rises
+before it may stop, and a write is accepted from the third CLK rise after PD falls.
 
 =======================  ==================================  ====================================================
 Event                    Time after CLK rises                Note
@@ -75,11 +77,20 @@ write wordline           from about 0.5 ns, 2.05 ns at ss    NGND falls about 1 
 Power-down and wake-up
 ----------------------
 
-PD is synchronised to CLK, and EN follows it as a level once RST_N is high. With EN low, ctrl holds the precharge on
-and every wordline and STB low, the buffer's bias and the ladder's top switch turn off, and the read gates of the
-timing bitline fall. A write under way when PD rises still completes. When PD falls, EN rises at the second CLK
-rise, the buffer biases, the hold capacitor converges from VDD over a few cycles, and READY rises nine clocks after
-EN. The host must wait for READY before it trusts a code, and CLK may stop low two cycles after PD rises.
+PD is synchronised to CLK, and EN follows it as a level once RST_N is high. EN falls at the second CLK rise after
+PD rises and ctrl registers it at the third, so CLK must run for those three rises before it stops. With EN low,
+ctrl holds the precharge on and every wordline and STB low, the buffer's bias and the ladder's top switch turn off,
+and the read gates of the timing bitline fall. A write under way when PD rises still completes.
+
+Once both EN and ctrl's registered EN are low, ctrl raises OFF. OFF opens the header over the wordline drivers and
+the mux decode and the headers over both flash converters, clamps RWL, WWL, the mux selects and QA and QB low, and
+turns the read-ground footers off, so each column's RVSS is pulled up to VDD. A read device that holds a one then has
+no channel under its gate, which at ff, 85 C removes about 6.5 nA of gate current per cell (doc/retention.rst).
+
+When PD falls, EN rises at the second CLK rise and OFF falls with it. The footers' gates rise through a 10 kOhm
+resistor over about 20 ns, so RVSS falls slowly and the stored ones keep at least 0.9 VDD, and RVSS is at ground
+before ctrl's first window a clock later. The buffer biases, the hold capacitor converges from VDD over a few
+cycles, and READY rises nine clocks after EN. The host must wait for READY before it trusts a code.
 
 Results
 -------

@@ -141,3 +141,83 @@ Review of the first circuit
        and the cell flips 0.10 to 0.31 ns after WWL rises, before NGND opens the ground switch, so the boost is a
        reserve for a cell that is still unflipped about 1 ns into the pulse
      - write sweep document and the datasheet's plot (schematic column, 20 samples a point)
+
+Review of the drawn macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-8: retention 3.39 uA at ff, 1.32 V, 85 C against 1.5 uA; a read device holding a one leaks about
+       6.5 nA through its gate, and the bench never held every cell at one
+     - high
+     - read stacks return to a read ground RVSS per column, pulled to VDD in power-down; wordline drivers and
+       mux decode under a long PMOS header with their lines clamped low; flash supplies gated with QA and QB held
+       low; preamp tails stacked; the retention bench holds every cell at one and a checkerboard, each block group
+       on its own supply (doc/retention.rst)
+     - retention bench at ff, idd_ua and the group table
+   * - RV-9: a read ground that falls fast at wake-up pulls a stored one down through the read device's gate
+     - high
+     - the footers' gates rise through a 10 kOhm rppd from ctrl (about 0.9 pF of gates, so about 20 ns)
+     - wake bench lowest_one_vdd for a sparse and a dense column, row wake_lowest_one (at least 0.8)
+   * - RV-10: NGND opens about 0.6 ns after WWL rises (1 ns at ss), after a weak cell has flipped, so the boost
+       decides no write
+     - medium
+     - not changed; listed in signoff/pending
+     - nbl bench undershoot at five corners; write sweep with the boost on and off
+   * - RV-11: CI took 446 CPU-minutes, over what a machine of two cores can run in 120 minutes
+     - medium
+     - shorter transients, fewer saved nodes and each planted fault aimed at a short bench; .ci/run prints its
+       CPU total and fails at 200 CPU-minutes
+     - .ci/run's CPU total, recorded in the README
+   * - RV-12: wake.sp, retention.sp and whole.sp included the standard cells by a fixed kit path
+     - low
+     - ``make rtl`` copies the cell netlist from $(PDK_ROOT) into build/kit, and the decks include it through $ROOT
+     - wake, retention and whole benches in CI
+   * - RV-13: the whole deck at reltol 1e-3 with trapezoidal integration stopped on a denser write pattern
+     - low
+     - see doc/failures.rst for the run on the denser pattern and the setting kept
+     - a recorded run outside CI
+
+Review of the read-ground plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RG-1: one footer for the whole array rises with the other fifteen columns' data
+     - high
+     - one RVSS rail and footer per column (two 12 um devices in series), copies in the replica (the same) and on
+       the timing bitline (scaled to twelve stacks); the footer rises 10.5 mV at MAC 7 at tt, 9.4 mV at ss and
+       12.4 mV at ff
+     - mac bench footer_mv, levels, margins and replica error at five corners
+   * - RG-2: a ramp timed from ctrl's enable eats the wake-up margin
+     - high
+     - the footers take OFF, the NOR of EN and its registered copy, so they turn on with EN, a clock before ctrl
+       registers it, and stay on until ctrl has finished its last cycle
+     - wake bench settle_ns and ready_ns at five corners
+   * - RG-3: a retention bench entered through RST_N hides a macro that is still enabled
+     - high
+     - the ports ask for three CLK rises after PD rises; the retention bench enters from the PD pin with exactly
+       those rises, stops CLK and gives no figure while EN or ctrl's registered EN is high
+     - retention bench
+   * - RG-4: a ramp sized on the slice depends on the data and on how long the power-down lasted
+     - medium
+     - the footers' gates rise through a resistor whatever the columns hold; the slice carries the other fifteen
+       columns' footer gates as 0.72 pF
+     - wake bench lowest stored one for a sparse and a dense column, after the power-down from power-up and after
+       one in which OFF is high for a single clock
+   * - RG-5: the periphery's off devices draw 1.7 to 2.0 uA in power-down
+     - high
+     - a 120 um by 1 um PMOS header in ctrl feeds the wordline drivers, their copies and the mux decode (VWL),
+       with RWL, WWL and the selects clamped from OFF; a 40 um by 0.5 um header over each flash; the rblload tail
+       copies and the preamp tails stacked with a short device
+     - retention bench group table

@@ -193,3 +193,20 @@ Faster settings that did not hold
   - An instance multiplier (m=16) on the sixteen idle row drivers of that deck stopped ngspice with a fatal error,
     so they stay sixteen instances.
 
+
+Column: footer middle node on FOOT
+  The first read-ground footer named its middle node foot, beside the gate net FOOT. Net names are not case
+  sensitive in ngspice or netgen, so the lower device became a diode from FOOT to VSS and RVSS never fell: in the tt
+  slice every level sat at 1.109 V and the gates stopped at 0.48 V through the 10 kOhm driver. LVS of the drawn column,
+  which has the two devices in series, also failed on it. The node is now fmid.
+
+Wake bench: a 100 ns shorter timeline
+  Moving the write, the power-down and the reset pulse 60 ns earlier cut the first settling window to 214 ns. At
+  ss the ladder settles in about 186 ns, inside the window's last quarter, where the settling measurement rightly
+  refuses a trace that is still moving, so the bench gave no figure. The timeline was kept.
+
+Retention bench: 60 us of power-down
+  The first retention bench ran 60 us past the power-down entry, because the gated supplies drift on their own
+  capacitors for tens of microseconds. One pattern took more than 10 minutes. The supply currents over 2 to 3 us
+  (1.730 uA, every cell at one, ff) matched those over 40 to 60 us (1.726 uA), since only the header's leakage feeds
+  a drifting rail, so the bench now runs 1.5 us and prints the drift between the halves of its last 0.5 us.

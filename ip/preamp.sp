@@ -8,7 +8,10 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=6u l=0.5u $ 3 um2, 3.2 mV pair offset
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=6u l=0.5u $ matches XM1
 
 * tail
-XM3 TAIL VBN VSS VSS sg13_lv_nmos w=1.25u l=2u $ 1.25 bias units, 5 uA, for the active power
+* A short device under the long tail stacks it in power-down, where VBN is 0 and the tail would leak
+* about 10 nA with the input pair holding its drain near VDD (ff, 85 C). It drops a few mV in use.
+XM3 TAIL VBN TAILS VSS sg13_lv_nmos w=1.25u l=2u $ 1.25 bias units, 5 uA, for the active power
+XM4 TAILS VBN VSS VSS sg13_lv_nmos w=4u l=0.13u $ stacks the tail in power-down
 
 * loads
 * After a low cycle the outputs must settle well within PRE, because they couple onto

@@ -1,5 +1,5 @@
 * rblload: copy of the selected column path, for the replica and the timing bitline
-.subckt rblload NODE PREB VBN VDD VSS
+.subckt rblload NODE PREB VBN VWL OFF VDD VSS
 
 * idle cells
 * Eight, not sixteen. The timing bitline adds its eight stacks and so carries a
@@ -29,7 +29,7 @@ XPRE PREB NODE VDD precharge
 Cwire_rbl NODE VSS 12.7f $ the drawn column's RBL wiring, extracted
 
 * mux on input 0
-XMUX NODE VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS CONV VDD VSS mux
+XMUX NODE VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS OFF CONV VWL VDD VSS mux
 
 * converter input
 XPREC PREB CONV VDD precharge
@@ -57,7 +57,8 @@ XRC4 COPY3 COPY4 VSS rppd w=0.5u l=37.6u b=0
 XRC5 COPY4 COPY5 VSS rppd w=0.5u l=37.6u b=0
 XRC6 COPY5 COPY6 VSS rppd w=0.5u l=37.6u b=0
 XRC7 COPY6 COPY7 VSS rppd w=0.5u l=37.6u b=0
-XMC COPY7 VBN VSS VSS sg13_lv_nmos w=1u l=2u $ one preamp tail unit, off in power-down
+XMC COPY7 VBN TAILC VSS sg13_lv_nmos w=1u l=2u $ one preamp tail unit, off in power-down
+XMCS TAILC VBN VSS VSS sg13_lv_nmos w=4u l=0.13u $ stacks it in power-down, as in the preamp
 XCC1 COPY1 VSS cap_cmim w=8u l=8u $ 0.1 pF against one preamp's kick
 XCC2 COPY2 VSS cap_cmim w=8u l=8u
 XCC3 COPY3 VSS cap_cmim w=8u l=8u

@@ -1,21 +1,26 @@
 * replica bitline with its sample and hold
 
-.subckt replica PREB WIN SMP VBN VH VDD VSS
+.subckt replica PREB WIN SMP VBN FOOT VWL OFF VH VDD VSS
 
 * read stacks, weight 1
 * Bitcells whose write port holds a one. The read device's gate is then a held
 * storage node, as in the column, and the window lifts it by the same coupling
 * from the stack's middle node; a gate tied to VDD draws about 2 % less charge.
-X1 VDD WIN VDD VSS RBL VDD VSS bitcell
-X2 VDD WIN VDD VSS RBL VDD VSS bitcell
-X3 VDD WIN VDD VSS RBL VDD VSS bitcell
-X4 VDD WIN VDD VSS RBL VDD VSS bitcell
-X5 VDD WIN VDD VSS RBL VDD VSS bitcell
-X6 VDD WIN VDD VSS RBL VDD VSS bitcell
-X7 VDD WIN VDD VSS RBL VDD VSS bitcell
+X1 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+X2 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+X3 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+X4 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+X5 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+X6 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+X7 VDD WIN VDD VSS RBL RVSS VDD VSS bitcell
+
+* read ground, a copy of the column's, which carries seven stacks at level 7
+XMFA RVSS FOOT FOOTM VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ as in the column
+XMFB FOOTM FOOT VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ as in the column
+XMFU RVSS FOOT VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as in the column
 
 * column load
-XLOAD RBL PREB VBN VDD VSS rblload
+XLOAD RBL PREB VBN VWL OFF VDD VSS rblload
 
 * sample clock
 XI1 SMPB SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u

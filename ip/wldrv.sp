@@ -1,5 +1,5 @@
 * wordline driver
-.subckt wldrv ACT WROW WIN WPL RWL WWL VDD VSS
+.subckt wldrv ACT WROW WIN WPL OFF RWL WWL VDD VSS
 
 * read wordline
 XMRP1 rwlb ACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ sharp edge into the output stage
@@ -16,5 +16,11 @@ XMWN1 wwlb WROW wstack VSS sg13_lv_nmos w=2u l=0.13u $ stacked pair, sharp edge 
 XMWN2 wstack WPL VSS VSS sg13_lv_nmos w=2u l=0.13u $ stacked pair, sharp edge into the output stage
 XMWPO WWL wwlb VDD VDD sg13_lv_pmos w=6.8u l=0.18u ng=2 $ 32 access gates and wire, about 40 fF, under 100 ps at ss
 XMWNO WWL wwlb VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ 32 access gates and wire, about 40 fF, under 100 ps at ss
+
+* clamps
+* The drivers' supply is gated in power-down, so the lines are held low from OFF, which
+* comes from the always-on side. A floating WWL would write the row.
+XMRC RWL OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, holds a line with no edge to pull
+XMWC WWL OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, holds a line with no edge to pull
 
 .ends wldrv

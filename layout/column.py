@@ -1,4 +1,4 @@
-# Drawn column: 16 bitcells above the NBL write driver and the RBL precharge.
+# Drawn column: 16 bitcells above the NBL write driver, the RBL precharge and the read ground footer.
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py [-rd out=FILE]
 import os
 
@@ -112,11 +112,13 @@ def place(cell, kind, w, l, x, y, ng=1):
 
 
 # bitcell
-# Every cell has the same orientation, so the sixteen read stacks are drawn alike. Bitlines run
-# on Metal4, wordlines on Metal3, and each cell has its own substrate and well ties.
+# Every cell has the same orientation, so the sixteen read stacks are drawn alike. Bitlines and
+# the read ground run on Metal4, wordlines on Metal3, and each cell has its own substrate and
+# well ties.
 CELL_HEIGHT = 4.6
 CELL_WIDTH = 10.8
 X_WBL, X_WBLB, X_RBL = 0.85, 4.0, 9.8
+X_RVSS = 6.9
 X_VDD, X_VSS = 0.2, 10.4
 Y_WWL, Y_RWL = 0.85, 0.3
 
@@ -133,7 +135,7 @@ def draw_bitcell():
     xp = x0 + 0.4
     place(cell, "pmos", 0.15, 0.18, xp, yp)
     place(cell, "pmos", 0.15, 0.18, xp + 0.62, yp)
-    # read stack: VSS | q | read, read | RWL | RBL
+    # read stack: RVSS | q | read, read | RWL | RBL
     x_read, x_access = 4.6, 8.58
     place(cell, "nmos", 0.4, 3.0, x_read, yn)
     place(cell, "nmos", 0.3, 0.13, x_access, yn)
@@ -175,6 +177,15 @@ def draw_bitcell():
         via3(cell, x, yn + 0.15)
         vline(cell, "m4", x, 0, CELL_HEIGHT)
 
+    # read ground
+    # The line keeps well away from WBLB. Next to it, it added 9 fF to that bitline and cost
+    # 14 mV of NBL undershoot.
+    via1(cell, x_read + 0.15, yn + 0.2)
+    hline(cell, "m2", yn + 0.2, x_read + 0.005, X_RVSS + 0.145)
+    via2(cell, X_RVSS, yn + 0.2, pad3=True)
+    via3(cell, X_RVSS, yn + 0.2)
+    vline(cell, "m4", X_RVSS, 0, CELL_HEIGHT)
+
     # wordlines: gate contacts under the row, Metal3 across the cell
     for x in (x0 + 0.405, x0 + 1.935):
         rect(cell, "poly", x - 0.065, Y_WWL, x + 0.065, yn)
@@ -196,7 +207,6 @@ def draw_bitcell():
     via1(cell, X_VDD, 4.0)
     via1(cell, X_VSS, 0.3)
     rect(cell, "m1", x0 + 1.09, 0.3, x0 + 1.25, yn + 0.1)
-    rect(cell, "m1", x_read + 0.07, 0.3, x_read + 0.23, yn + 0.1)
     rect(cell, "m1", xp + 0.69, yp + 0.1, xp + 0.85, 4.0)
 
     # ties
@@ -228,9 +238,12 @@ SPINES = {"WBL": X_WBL, "WBLB": X_WBLB, "RBL": X_RBL}
 for number, net in enumerate(["BST", "D", "bstb", "WEN", "db", "setb", "seta", "clrb", "clra", "set",
                               "clear", "neg", "NGND", "PREB", "boost"]):
     SPINES[net] = 1.3 + PITCH * number + (0.6 if 1.3 + PITCH * number > X_WBLB - 0.45 else 0)
+# The footer rows lie above every spine but the bitlines', so their own spines reuse x positions
+# from lower down. The read ground's spine carries on up as the array's RVSS line.
+SPINES.update({"FOOT": 1.72, "foot": 3.4, "RVSS": X_RVSS})
 SUPPLIES = {"VDD", "VSS"}
 
-# (kind, w, l, ng, source, gate, drain), from the bottom up; the bitline rows lie next to the array
+# (kind, w, l, ng, source, gate, drain), from the bottom up; the footer rows lie next to the array
 ROWS = [
     ("nmos", [("nmos", 0.15, 0.13, 1, "VSS", "D", "db"), ("nmos", 0.3, 0.13, 1, "seta", "WEN", "setb"),
               ("nmos", 0.3, 0.13, 1, "VSS", "D", "seta"), ("nmos", 0.3, 0.13, 1, "clra", "WEN", "clrb"),
@@ -247,6 +260,8 @@ ROWS = [
               ("pmos", 0.15, 0.13, 1, "VDD", "WBLB", "WBL"), ("pmos", 0.15, 0.13, 1, "VDD", "WBL", "WBLB"),
               ("pmos", 0.8, 0.18, 1, "VDD", "BST", "bstb"), ("pmos", 8.0, 0.13, 4, "VDD", "PREB", "RBL"),
               ("pmos", 1.2, 0.13, 1, "VDD", "bstb", "boost")]),
+    ("nmos", [("nmos", 12.0, 0.13, 4, "VSS", "FOOT", "foot"), ("nmos", 12.0, 0.13, 4, "foot", "FOOT", "RVSS")]),
+    ("pmos", [("pmos", 0.3, 0.13, 1, "VDD", "FOOT", "RVSS")]),
 ]
 GAP = 0.3
 ROW_LEFT = 0.7
@@ -303,7 +318,8 @@ def draw_row(cell, kind, entries, bottom, reach):
     for xt in (1.5, 4.5, 7.5):
         tie(cell, xt, rail, substrate=(kind == "nmos"))
     if kind == "pmos":
-        rect(cell, "nwell", 0.4, y_device - 0.31, x - GAP + 0.31, rail + 0.45)
+        # the well reaches the last tie, even in a short row
+        rect(cell, "nwell", 0.4, y_device - 0.31, max(x - GAP, 8.0) + 0.31, rail + 0.45)
         rect(cell, "psd", ROW_LEFT - 0.18, y_device - 0.18, x - GAP + 0.18, y_device + tallest + 0.18)
     return rail + 0.65
 
@@ -339,22 +355,25 @@ def draw_column():
         label(column, "m3", f"RWL{row}", 0.5, array_bottom + row * CELL_HEIGHT + Y_RWL)
     top = array_bottom + 16 * CELL_HEIGHT
 
-    # bitlines go on down as their spines
-    for net in ("WBL", "WBLB", "RBL"):
+    # bitlines and read ground go on down as their spines
+    for net in ("WBL", "WBLB", "RBL", "RVSS"):
         reach[net].append(array_bottom)
     for net, ys in reach.items():
         middle, length = (min(ys) + max(ys)) / 2, max(max(ys) - min(ys) + 0.29, 0.8)
         vline(column, "m4", SPINES[net], middle - length / 2, middle + length / 2)
 
     # supply straps through the driver
-    vline(column, "m2", X_VDD, 0, array_bottom, 0.3)
+    # VDD stops short of the array, whose strap on the same line is VDDC.
+    vline(column, "m2", X_VDD, 0, array_bottom - 0.5, 0.3)
     vline(column, "m2", X_VSS, 0, array_bottom, 0.3)
 
     # ports
-    for net in ("D", "WEN", "NGND", "BST", "PREB"):
+    for net in ("D", "WEN", "NGND", "BST", "PREB", "FOOT"):
         label(column, "m4", net, SPINES[net], min(reach[net]))
     label(column, "m4", "RBL", X_RBL, top - 0.5)
-    label(column, "m2", "VDD", X_VDD, top - 0.5)
+    label(column, "m4", "RVSS", X_RVSS, top - 0.5)
+    label(column, "m2", "VDDC", X_VDD, top - 0.5)
+    label(column, "m2", "VDD", X_VDD, 0.5)
     label(column, "m2", "VSS", X_VSS, top - 0.5)
     return column
 

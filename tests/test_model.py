@@ -328,3 +328,16 @@ def test_swapped_pair_of_levels_reads_two_codes_wrong():
     assert after == pytest.approx(100 * 2 / 8)
     expected = law.expected_errors(table, taps, STEP, quiet())
     assert expected[3] == pytest.approx(1.0) and expected[4] == pytest.approx(1.0)
+
+
+def test_read_ground_degeneration_known_answer():
+    # 0.02 V over 100 uA is 200 ohm; the lifted stack loses 1 % of 10 uA for 20 mV, 0.5 per volt
+    log = "footer 0.02 1e-4\nsource 0.02 1e-5 0.99e-5\n"
+    assert fit.degeneration(log) == pytest.approx(100.0)
+
+
+def test_read_ground_degeneration_needs_both_lines():
+    with pytest.raises(fit.FitError):
+        fit.degeneration("footer 0.02 1e-4\n")
+    with pytest.raises(fit.FitError):
+        fit.degeneration("footer 0.02 0\nsource 0.02 1e-5 0.99e-5\n")

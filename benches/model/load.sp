@@ -36,7 +36,7 @@ RCOL col_host COLS 1k $ source resistance
 VSENSECOL COLS RBL0 0 $ ammeter, whole path
 VSENSECONV RBL0 MIN0 0 $ ammeter, mux side
 XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 VDD VDD PREB RBL0 VDD 0 column
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 VDD VDD PREB VDD RBL0 RVSS0 VDD VDD 0 column
 XIDLE1 PREB RBL1 VDD precharge
 XIDLE2 PREB RBL2 VDD precharge
 XIDLE3 PREB RBL3 VDD precharge
@@ -44,11 +44,11 @@ XIDLE4 PREB RBL4 VDD precharge
 XIDLE5 PREB RBL5 VDD precharge
 XIDLE6 PREB RBL6 VDD precharge
 XIDLE7 PREB RBL7 VDD precharge
-XMUXA MIN0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 0 0 0 VA VDD 0 mux
+XMUXA MIN0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 0 0 0 0 VA VDD VDD 0 mux
 XPREA PREB VA VDD precharge
 Cwire_va VA 0 15f $ mux to seven comparators, as in the slice
 XTRIMA 0 0 VDD 0 VA VDD 0 trimdac
-XFLASHA VA TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VBOT 0 VBN QA0 QA1 QA2 VDD 0 flash
+XFLASHA VA TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VBOT 0 VBN 0 QA0 QA1 QA2 VDD 0 flash
 XLOAD0 QA0 VDD 0 hostload
 XLOAD1 QA1 VDD 0 hostload
 XLOAD2 QA2 VDD 0 hostload
@@ -63,7 +63,7 @@ VREPDC rep_dc 0 pwl(0 {lev8} 10n {lev8} 150n {lev8} 160n {lev7} 300n {lev7} 310n
 VREP rep_host rep_dc sin(0 {amp} {freq})
 RREP rep_host REPS 1k $ source resistance
 VSENSEREP REPS XREPLICA.RBL 0 $ ammeter
-XREPLICA PREB 0 0 VBN VH VDD 0 replica
+XREPLICA PREB 0 0 VBN VDD VDD 0 VH VDD 0 replica
 
 .nodeset v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
 .nodeset v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0

@@ -24,35 +24,35 @@ XPL5 PREB VDD VDD precharge
 XPL6 PREB VDD VDD precharge
 XPL7 PREB VDD VDD precharge
 
-XCTRL CLK EN WE VBN PREB WIN SMP STB WPL WEN NGND BST ENA ENAB VDD 0 ctrl
+XCTRL CLK EN WE VBN PREB WIN SMP STB WPL WEN NGND BST ENA ENAB FOOT OFF VWL VDD 0 ctrl
 * the sixteen row drivers load WIN as in the column path
-XWL0 0 0 WIN 0 RWL0 WWL0 VDD 0 wldrv
-XWL1 0 0 WIN 0 RWL1 WWL1 VDD 0 wldrv
-XWL2 0 0 WIN 0 RWL2 WWL2 VDD 0 wldrv
-XWL3 0 0 WIN 0 RWL3 WWL3 VDD 0 wldrv
-XWL4 0 0 WIN 0 RWL4 WWL4 VDD 0 wldrv
-XWL5 0 0 WIN 0 RWL5 WWL5 VDD 0 wldrv
-XWL6 0 0 WIN 0 RWL6 WWL6 VDD 0 wldrv
-XWL7 0 0 WIN 0 RWL7 WWL7 VDD 0 wldrv
-XWL8 0 0 WIN 0 RWL8 WWL8 VDD 0 wldrv
-XWL9 0 0 WIN 0 RWL9 WWL9 VDD 0 wldrv
-XWL10 0 0 WIN 0 RWL10 WWL10 VDD 0 wldrv
-XWL11 0 0 WIN 0 RWL11 WWL11 VDD 0 wldrv
-XWL12 0 0 WIN 0 RWL12 WWL12 VDD 0 wldrv
-XWL13 0 0 WIN 0 RWL13 WWL13 VDD 0 wldrv
-XWL14 0 0 WIN 0 RWL14 WWL14 VDD 0 wldrv
-XWL15 0 0 WIN 0 RWL15 WWL15 VDD 0 wldrv
-XWLCOPY VDD 0 WIN 0 WINC WWLC VDD 0 wldrv
+XWL0 0 0 WIN 0 OFF RWL0 WWL0 VWL 0 wldrv
+XWL1 0 0 WIN 0 OFF RWL1 WWL1 VWL 0 wldrv
+XWL2 0 0 WIN 0 OFF RWL2 WWL2 VWL 0 wldrv
+XWL3 0 0 WIN 0 OFF RWL3 WWL3 VWL 0 wldrv
+XWL4 0 0 WIN 0 OFF RWL4 WWL4 VWL 0 wldrv
+XWL5 0 0 WIN 0 OFF RWL5 WWL5 VWL 0 wldrv
+XWL6 0 0 WIN 0 OFF RWL6 WWL6 VWL 0 wldrv
+XWL7 0 0 WIN 0 OFF RWL7 WWL7 VWL 0 wldrv
+XWL8 0 0 WIN 0 OFF RWL8 WWL8 VWL 0 wldrv
+XWL9 0 0 WIN 0 OFF RWL9 WWL9 VWL 0 wldrv
+XWL10 0 0 WIN 0 OFF RWL10 WWL10 VWL 0 wldrv
+XWL11 0 0 WIN 0 OFF RWL11 WWL11 VWL 0 wldrv
+XWL12 0 0 WIN 0 OFF RWL12 WWL12 VWL 0 wldrv
+XWL13 0 0 WIN 0 OFF RWL13 WWL13 VWL 0 wldrv
+XWL14 0 0 WIN 0 OFF RWL14 WWL14 VWL 0 wldrv
+XWL15 0 0 WIN 0 OFF RWL15 WWL15 VWL 0 wldrv
+XWLCOPY VDD 0 WIN 0 OFF WINC WWLC VWL 0 wldrv
 XTRIM 0 0 0 WINC TRIMOUT VDD 0 trimdac
 CTRIMOUT TRIMOUT 0 300f $ converter input, stands in for the column path
-XREPLICA PREB WINC SMP VBN VH VDD 0 replica
+XREPLICA PREB WINC SMP VBN FOOT VWL OFF VH VDD 0 replica
 .param bottom={0.566*vdd}
 .ic v(vh)={bottom} v(vbot)={bottom} v(tap1)={vdd-(vdd-bottom)/7} v(tap2)={vdd-2*(vdd-bottom)/7}
 .ic v(tap3)={vdd-3*(vdd-bottom)/7} v(tap4)={vdd-4*(vdd-bottom)/7} v(tap5)={vdd-5*(vdd-bottom)/7}
 .ic v(tap6)={vdd-6*(vdd-bottom)/7}
 * An idle copy of the column path settles at the supply plus the whole precharge
 * pedestal, which is still rising when the window opens.
-XIDLE IDLE PREB VBN VDD 0 rblload
+XIDLE IDLE PREB VBN VWL OFF VDD 0 rblload
 XBUFFER VH VBOT ENA VBN VDD 0 buffer
 XLADDER ENAB VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD 0 ladder
 

@@ -9,85 +9,97 @@ VDD VDD 0 {vdd}
 VRBL rbl_host 0 {vdd}
 RRBL rbl_host RBL 10 $ source resistance
 VS1 RBL RBL1 0
-XS1 VDD VDD VDD 0 RBL1 VDD 0 bitcell
+XS1 VDD VDD VDD 0 RBL1 0 VDD 0 bitcell
 VS2 RBL RBL2 0
-XS2 VDD VDD VDD 0 RBL2 VDD 0 bitcell
+XS2 VDD VDD VDD 0 RBL2 0 VDD 0 bitcell
 VS3 RBL RBL3 0
-XS3 VDD VDD VDD 0 RBL3 VDD 0 bitcell
+XS3 VDD VDD VDD 0 RBL3 0 VDD 0 bitcell
 VS4 RBL RBL4 0
-XS4 VDD VDD VDD 0 RBL4 VDD 0 bitcell
+XS4 VDD VDD VDD 0 RBL4 0 VDD 0 bitcell
 VS5 RBL RBL5 0
-XS5 VDD VDD VDD 0 RBL5 VDD 0 bitcell
+XS5 VDD VDD VDD 0 RBL5 0 VDD 0 bitcell
 VS6 RBL RBL6 0
-XS6 VDD VDD VDD 0 RBL6 VDD 0 bitcell
+XS6 VDD VDD VDD 0 RBL6 0 VDD 0 bitcell
 VS7 RBL RBL7 0
-XS7 VDD VDD VDD 0 RBL7 VDD 0 bitcell
+XS7 VDD VDD VDD 0 RBL7 0 VDD 0 bitcell
 VS8 RBL RBL8 0
-XS8 VDD VDD VDD 0 RBL8 VDD 0 bitcell
+XS8 VDD VDD VDD 0 RBL8 0 VDD 0 bitcell
 VS9 RBL RBL9 0
-XS9 VDD VDD VDD 0 RBL9 VDD 0 bitcell
+XS9 VDD VDD VDD 0 RBL9 0 VDD 0 bitcell
 VS10 RBL RBL10 0
-XS10 VDD VDD VDD 0 RBL10 VDD 0 bitcell
+XS10 VDD VDD VDD 0 RBL10 0 VDD 0 bitcell
 VS11 RBL RBL11 0
-XS11 VDD VDD VDD 0 RBL11 VDD 0 bitcell
+XS11 VDD VDD VDD 0 RBL11 0 VDD 0 bitcell
 VS12 RBL RBL12 0
-XS12 VDD VDD VDD 0 RBL12 VDD 0 bitcell
+XS12 VDD VDD VDD 0 RBL12 0 VDD 0 bitcell
 VS13 RBL RBL13 0
-XS13 VDD VDD VDD 0 RBL13 VDD 0 bitcell
+XS13 VDD VDD VDD 0 RBL13 0 VDD 0 bitcell
 VS14 RBL RBL14 0
-XS14 VDD VDD VDD 0 RBL14 VDD 0 bitcell
+XS14 VDD VDD VDD 0 RBL14 0 VDD 0 bitcell
 VS15 RBL RBL15 0
-XS15 VDD VDD VDD 0 RBL15 VDD 0 bitcell
+XS15 VDD VDD VDD 0 RBL15 0 VDD 0 bitcell
 VS16 RBL RBL16 0
-XS16 VDD VDD VDD 0 RBL16 VDD 0 bitcell
+XS16 VDD VDD VDD 0 RBL16 0 VDD 0 bitcell
 VS17 RBL RBL17 0
-XS17 VDD VDD VDD 0 RBL17 VDD 0 bitcell
+XS17 VDD VDD VDD 0 RBL17 0 VDD 0 bitcell
 VS18 RBL RBL18 0
-XS18 VDD VDD VDD 0 RBL18 VDD 0 bitcell
+XS18 VDD VDD VDD 0 RBL18 0 VDD 0 bitcell
 VS19 RBL RBL19 0
-XS19 VDD VDD VDD 0 RBL19 VDD 0 bitcell
+XS19 VDD VDD VDD 0 RBL19 0 VDD 0 bitcell
 VS20 RBL RBL20 0
-XS20 VDD VDD VDD 0 RBL20 VDD 0 bitcell
+XS20 VDD VDD VDD 0 RBL20 0 VDD 0 bitcell
 VS21 RBL RBL21 0
-XS21 VDD VDD VDD 0 RBL21 VDD 0 bitcell
+XS21 VDD VDD VDD 0 RBL21 0 VDD 0 bitcell
 VS22 RBL RBL22 0
-XS22 VDD VDD VDD 0 RBL22 VDD 0 bitcell
+XS22 VDD VDD VDD 0 RBL22 0 VDD 0 bitcell
 VS23 RBL RBL23 0
-XS23 VDD VDD VDD 0 RBL23 VDD 0 bitcell
+XS23 VDD VDD VDD 0 RBL23 0 VDD 0 bitcell
 VS24 RBL RBL24 0
-XS24 VDD VDD VDD 0 RBL24 VDD 0 bitcell
+XS24 VDD VDD VDD 0 RBL24 0 VDD 0 bitcell
 VS25 RBL RBL25 0
-XS25 VDD VDD VDD 0 RBL25 VDD 0 bitcell
+XS25 VDD VDD VDD 0 RBL25 0 VDD 0 bitcell
 VS26 RBL RBL26 0
-XS26 VDD VDD VDD 0 RBL26 VDD 0 bitcell
+XS26 VDD VDD VDD 0 RBL26 0 VDD 0 bitcell
 VS27 RBL RBL27 0
-XS27 VDD VDD VDD 0 RBL27 VDD 0 bitcell
+XS27 VDD VDD VDD 0 RBL27 0 VDD 0 bitcell
 VS28 RBL RBL28 0
-XS28 VDD VDD VDD 0 RBL28 VDD 0 bitcell
+XS28 VDD VDD VDD 0 RBL28 0 VDD 0 bitcell
 VS29 RBL RBL29 0
-XS29 VDD VDD VDD 0 RBL29 VDD 0 bitcell
+XS29 VDD VDD VDD 0 RBL29 0 VDD 0 bitcell
 VS30 RBL RBL30 0
-XS30 VDD VDD VDD 0 RBL30 VDD 0 bitcell
+XS30 VDD VDD VDD 0 RBL30 0 VDD 0 bitcell
 VS31 RBL RBL31 0
-XS31 VDD VDD VDD 0 RBL31 VDD 0 bitcell
+XS31 VDD VDD VDD 0 RBL31 0 VDD 0 bitcell
 VS32 RBL RBL32 0
-XS32 VDD VDD VDD 0 RBL32 VDD 0 bitcell
+XS32 VDD VDD VDD 0 RBL32 0 VDD 0 bitcell
 VS33 RBL RBL33 0
-XS33 VDD VDD VDD 0 RBL33 VDD 0 bitcell
+XS33 VDD VDD VDD 0 RBL33 0 VDD 0 bitcell
 VS34 RBL RBL34 0
-XS34 VDD VDD VDD 0 RBL34 VDD 0 bitcell
+XS34 VDD VDD VDD 0 RBL34 0 VDD 0 bitcell
 VS35 RBL RBL35 0
-XS35 VDD VDD VDD 0 RBL35 VDD 0 bitcell
+XS35 VDD VDD VDD 0 RBL35 0 VDD 0 bitcell
 VS36 RBL RBL36 0
-XS36 VDD VDD VDD 0 RBL36 VDD 0 bitcell
+XS36 VDD VDD VDD 0 RBL36 0 VDD 0 bitcell
 VS37 RBL RBL37 0
-XS37 VDD VDD VDD 0 RBL37 VDD 0 bitcell
+XS37 VDD VDD VDD 0 RBL37 0 VDD 0 bitcell
 VS38 RBL RBL38 0
-XS38 VDD VDD VDD 0 RBL38 VDD 0 bitcell
+XS38 VDD VDD VDD 0 RBL38 0 VDD 0 bitcell
 VS39 RBL RBL39 0
-XS39 VDD VDD VDD 0 RBL39 VDD 0 bitcell
+XS39 VDD VDD VDD 0 RBL39 0 VDD 0 bitcell
 VS40 RBL RBL40 0
-XS40 VDD VDD VDD 0 RBL40 VDD 0 bitcell
+XS40 VDD VDD VDD 0 RBL40 0 VDD 0 bitcell
+
+* read ground
+* The column's footer, driven at 20 mV, gives its resistance, and two stacks at 0.8 VDD, one with its
+* read ground lifted by 20 mV, give the read current's loss to that lift.
+VFT FT 0 0.02
+XFA FT VDD FM 0 sg13_lv_nmos w=12u l=0.13u ng=4 $ as in the column
+XFB FM VDD 0 0 sg13_lv_nmos w=12u l=0.13u ng=4 $ as in the column
+VSR rbl_ref 0 {0.8*vdd}
+XSR VDD VDD VDD 0 rbl_ref 0 VDD 0 bitcell
+VSD rbl_lift 0 {0.8*vdd}
+VLIFT lift 0 0.02
+XSD VDD VDD VDD 0 rbl_lift lift VDD 0 bitcell
 
 * charge per window
 * Six groups of four stacks, each group held at one RBL voltage, share a wordline
@@ -98,48 +110,53 @@ XS40 VDD VDD VDD 0 RBL40 VDD 0 bitcell
 VWIN win_host 0 pwl(0 0 2n 0 2.05n {vdd} {2n+first} {vdd} {2.05n+first} 0
 + 10n 0 10.05n {vdd} {10n+second} {vdd} {10.05n+second} 0)
 XDWIN win_host WIN VDD 0 hostdrv
-XWL VDD 0 WIN 0 RWL WWLX VDD 0 wldrv
+XWL VDD 0 WIN 0 0 RWL WWLX VDD 0 wldrv
 CRWL RWL 0 10f $ wire, as for sixteen cells
 VW1 w1_host 0 {1.0*vdd}
 RW1 w1_host W1 10 $ source resistance
-XW1_1 VDD RWL VDD 0 W1 VDD 0 bitcell
-XW1_2 VDD RWL VDD 0 W1 VDD 0 bitcell
-XW1_3 VDD RWL VDD 0 W1 VDD 0 bitcell
-XW1_4 VDD RWL VDD 0 W1 VDD 0 bitcell
+XW1_1 VDD RWL VDD 0 W1 0 VDD 0 bitcell
+XW1_2 VDD RWL VDD 0 W1 0 VDD 0 bitcell
+XW1_3 VDD RWL VDD 0 W1 0 VDD 0 bitcell
+XW1_4 VDD RWL VDD 0 W1 0 VDD 0 bitcell
 VW2 w2_host 0 {0.9*vdd}
 RW2 w2_host W2 10 $ source resistance
-XW2_1 VDD RWL VDD 0 W2 VDD 0 bitcell
-XW2_2 VDD RWL VDD 0 W2 VDD 0 bitcell
-XW2_3 VDD RWL VDD 0 W2 VDD 0 bitcell
-XW2_4 VDD RWL VDD 0 W2 VDD 0 bitcell
+XW2_1 VDD RWL VDD 0 W2 0 VDD 0 bitcell
+XW2_2 VDD RWL VDD 0 W2 0 VDD 0 bitcell
+XW2_3 VDD RWL VDD 0 W2 0 VDD 0 bitcell
+XW2_4 VDD RWL VDD 0 W2 0 VDD 0 bitcell
 VW3 w3_host 0 {0.8*vdd}
 RW3 w3_host W3 10 $ source resistance
-XW3_1 VDD RWL VDD 0 W3 VDD 0 bitcell
-XW3_2 VDD RWL VDD 0 W3 VDD 0 bitcell
-XW3_3 VDD RWL VDD 0 W3 VDD 0 bitcell
-XW3_4 VDD RWL VDD 0 W3 VDD 0 bitcell
+XW3_1 VDD RWL VDD 0 W3 0 VDD 0 bitcell
+XW3_2 VDD RWL VDD 0 W3 0 VDD 0 bitcell
+XW3_3 VDD RWL VDD 0 W3 0 VDD 0 bitcell
+XW3_4 VDD RWL VDD 0 W3 0 VDD 0 bitcell
 VW4 w4_host 0 {0.7*vdd}
 RW4 w4_host W4 10 $ source resistance
-XW4_1 VDD RWL VDD 0 W4 VDD 0 bitcell
-XW4_2 VDD RWL VDD 0 W4 VDD 0 bitcell
-XW4_3 VDD RWL VDD 0 W4 VDD 0 bitcell
-XW4_4 VDD RWL VDD 0 W4 VDD 0 bitcell
+XW4_1 VDD RWL VDD 0 W4 0 VDD 0 bitcell
+XW4_2 VDD RWL VDD 0 W4 0 VDD 0 bitcell
+XW4_3 VDD RWL VDD 0 W4 0 VDD 0 bitcell
+XW4_4 VDD RWL VDD 0 W4 0 VDD 0 bitcell
 VW5 w5_host 0 {0.6*vdd}
 RW5 w5_host W5 10 $ source resistance
-XW5_1 VDD RWL VDD 0 W5 VDD 0 bitcell
-XW5_2 VDD RWL VDD 0 W5 VDD 0 bitcell
-XW5_3 VDD RWL VDD 0 W5 VDD 0 bitcell
-XW5_4 VDD RWL VDD 0 W5 VDD 0 bitcell
+XW5_1 VDD RWL VDD 0 W5 0 VDD 0 bitcell
+XW5_2 VDD RWL VDD 0 W5 0 VDD 0 bitcell
+XW5_3 VDD RWL VDD 0 W5 0 VDD 0 bitcell
+XW5_4 VDD RWL VDD 0 W5 0 VDD 0 bitcell
 VW6 w6_host 0 {0.5*vdd}
 RW6 w6_host W6 10 $ source resistance
-XW6_1 VDD RWL VDD 0 W6 VDD 0 bitcell
-XW6_2 VDD RWL VDD 0 W6 VDD 0 bitcell
-XW6_3 VDD RWL VDD 0 W6 VDD 0 bitcell
-XW6_4 VDD RWL VDD 0 W6 VDD 0 bitcell
+XW6_1 VDD RWL VDD 0 W6 0 VDD 0 bitcell
+XW6_2 VDD RWL VDD 0 W6 0 VDD 0 bitcell
+XW6_3 VDD RWL VDD 0 W6 0 VDD 0 bitcell
+XW6_4 VDD RWL VDD 0 W6 0 VDD 0 bitcell
 
 .control
 set num_threads=1
 op
+let footer_current = -i(vft)
+echo "footer 0.02 $&footer_current"
+let grounded = -i(vsr)
+let lifted = -i(vsd)
+echo "source 0.02 $&grounded $&lifted"
 let supply = v(vdd)
 set sweeptop = "$&supply"
 dc vrbl 0 $sweeptop 0.02

@@ -14,7 +14,7 @@ VWIN win_host 0 pwl(0 0 2n 0 2.05n {vdd} {2n+first} {vdd} {2.05n+first} 0
 XDWIN win_host WIN VDD 0 hostdrv
 
 * converter input at 1.0 VDD
-XWL1 VDD 0 WIN 0 WINC1 WWLC1 VDD 0 wldrv
+XWL1 VDD 0 WIN 0 0 WINC1 WWLC1 VDD 0 wldrv
 VB0_1 b0_1_host 0 {1.0*vdd}
 RB0_1 b0_1_host OUT0_1 10 $ source resistance
 XT0_1 VDD 0 0 WINC1 OUT0_1 VDD 0 trimdac
@@ -26,7 +26,7 @@ RB2_1 b2_1_host OUT2_1 10 $ source resistance
 XT2_1 0 0 VDD WINC1 OUT2_1 VDD 0 trimdac
 
 * converter input at 0.9 VDD
-XWL2 VDD 0 WIN 0 WINC2 WWLC2 VDD 0 wldrv
+XWL2 VDD 0 WIN 0 0 WINC2 WWLC2 VDD 0 wldrv
 VB0_2 b0_2_host 0 {0.9*vdd}
 RB0_2 b0_2_host OUT0_2 10 $ source resistance
 XT0_2 VDD 0 0 WINC2 OUT0_2 VDD 0 trimdac
@@ -38,7 +38,7 @@ RB2_2 b2_2_host OUT2_2 10 $ source resistance
 XT2_2 0 0 VDD WINC2 OUT2_2 VDD 0 trimdac
 
 * converter input at 0.8 VDD
-XWL3 VDD 0 WIN 0 WINC3 WWLC3 VDD 0 wldrv
+XWL3 VDD 0 WIN 0 0 WINC3 WWLC3 VDD 0 wldrv
 VB0_3 b0_3_host 0 {0.8*vdd}
 RB0_3 b0_3_host OUT0_3 10 $ source resistance
 XT0_3 VDD 0 0 WINC3 OUT0_3 VDD 0 trimdac
@@ -50,7 +50,7 @@ RB2_3 b2_3_host OUT2_3 10 $ source resistance
 XT2_3 0 0 VDD WINC3 OUT2_3 VDD 0 trimdac
 
 * converter input at 0.7 VDD
-XWL4 VDD 0 WIN 0 WINC4 WWLC4 VDD 0 wldrv
+XWL4 VDD 0 WIN 0 0 WINC4 WWLC4 VDD 0 wldrv
 VB0_4 b0_4_host 0 {0.7*vdd}
 RB0_4 b0_4_host OUT0_4 10 $ source resistance
 XT0_4 VDD 0 0 WINC4 OUT0_4 VDD 0 trimdac
@@ -62,7 +62,7 @@ RB2_4 b2_4_host OUT2_4 10 $ source resistance
 XT2_4 0 0 VDD WINC4 OUT2_4 VDD 0 trimdac
 
 * converter input at 0.6 VDD
-XWL5 VDD 0 WIN 0 WINC5 WWLC5 VDD 0 wldrv
+XWL5 VDD 0 WIN 0 0 WINC5 WWLC5 VDD 0 wldrv
 VB0_5 b0_5_host 0 {0.6*vdd}
 RB0_5 b0_5_host OUT0_5 10 $ source resistance
 XT0_5 VDD 0 0 WINC5 OUT0_5 VDD 0 trimdac
@@ -74,7 +74,7 @@ RB2_5 b2_5_host OUT2_5 10 $ source resistance
 XT2_5 0 0 VDD WINC5 OUT2_5 VDD 0 trimdac
 
 * converter input at 0.5 VDD
-XWL6 VDD 0 WIN 0 WINC6 WWLC6 VDD 0 wldrv
+XWL6 VDD 0 WIN 0 0 WINC6 WWLC6 VDD 0 wldrv
 VB0_6 b0_6_host 0 {0.5*vdd}
 RB0_6 b0_6_host OUT0_6 10 $ source resistance
 XT0_6 VDD 0 0 WINC6 OUT0_6 VDD 0 trimdac

@@ -158,6 +158,7 @@ def report(texts, env, seconds):
     print(f"i_stack_ua = {stack.at(vdd) * 1e6:.3f}")
     print(f"i_stack_bottom_ua = {stack.at(taps[-1]) * 1e6:.3f}")
     print(f"q_edge_fc = {stack.edge(vdd) * 1e15:.3f}")
+    print(f"footer_loss_pct_per_100ua = {stack.degeneration * 1e-4 * 100:.3f}")
     print(f"t_win_ns = {window * 1e9:.4f}")
     print(f"c_rbl_ff = {(column(vdd) - np.interp(vdd, load.voltage, load.converter)) * 1e15:.2f}")
     print(f"c_converter_ff = {np.interp(vdd, load.voltage, load.converter) * 1e15:.2f}")

@@ -52,6 +52,7 @@ class Stack:
     window_voltage: np.ndarray
     window_current: np.ndarray  # current from two window lengths, A
     edge_charge: np.ndarray     # charge per window beyond current times window, C
+    degeneration: float = 0.0  # fraction of read current lost per ampere through the column's footer, 1/A
 
     def at(self, volts):
         return np.interp(volts, self.voltage, self.current)
@@ -99,7 +100,17 @@ def stack(iv_path, log, count=40, per_voltage=4):
     voltage, mean, spread = read_current(iv_path, count)
     widths = records(log, "width", 2)[0]
     window_voltage, window_current, edge = window_charges(records(log, "window", 3), widths, per_voltage)
-    return Stack(voltage, mean, spread, window_voltage, window_current, edge)
+    return Stack(voltage, mean, spread, window_voltage, window_current, edge, degeneration(log))
+
+
+def degeneration(log):
+    """Read current lost per ampere through the footer: the footer's resistance times the stack's relative
+    loss per volt of lift on its read ground."""
+    (drive, current), = records(log, "footer", 2)[:1]
+    (lift, grounded, lifted), = records(log, "source", 3)[:1]
+    if current <= 0 or grounded <= 0 or lifted <= 0 or drive <= 0 or lift <= 0:
+        raise FitError("read ground: the footer and both stacks must conduct")
+    return (drive / current) * (grounded - lifted) / (lift * grounded)
 
 
 # trimdac

@@ -30,9 +30,11 @@ def level(rows, code, start, window, stack, trimdac, capacitance):
 
     This is VDD - k dV - (TRIM/8) dV with dV = I_stack T_WIN / C_RBL, taken with the current and the capacitance at
     each voltage the node passes, so the bow of the levels comes out of the stack's current curve and the load.
+    The k stacks share the column's footer, whose rise k R I takes a fraction of each stack's current.
     """
     def rate(volts):
-        return rows * stack.at(volts) + trimdac.current(code, volts)
+        each = stack.at(volts)
+        return rows * each * (1 - stack.degeneration * rows * each) + trimdac.current(code, volts)
 
     end = discharge(start, window, rate, capacitance)
     edge = rows * stack.edge(end) + trimdac.edge_charge(code, end)

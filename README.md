@@ -175,5 +175,5 @@ planted faults 689 s, and .ci/run took 49.7 minutes in all, within the 60 minute
 | write: NGND falls, BST falls | 0.59 ns after WWL rises, then 195 ps (347 ps at ss, 125 ps at ff) |
 
 PD is taken at a CLK rise through a two-stage synchroniser whose second stage is EN, and ctrl registers EN at the next
-rise, so writes are accepted from the third CLK rise after PD falls. CLK must stop low two cycles after PD rises and
-may restart with PD still high. While EN is low, ctrl holds PRE on and SMP on, so the hold capacitor stays at VDD.
+rise, so writes are accepted from the third CLK rise after PD falls. CLK must run for three rises after PD rises before it
+stops low, and may restart with PD still high. While EN is low, ctrl holds PRE on and SMP on, so the hold capacitor stays at VDD.
