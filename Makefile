@@ -26,8 +26,10 @@ build/rtl/seq_cells.sp: rtl/seq.sv rtl/seq_synth.tcl rtl/seq_spice.py
 	yosys -q -c rtl/seq_synth.tcl
 	python3 rtl/seq_spice.py build/rtl/seq_mapped.v $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
-typ: rtl
-	signoff sim $(CONFIG) whole --corner tt --samples 0 $(AT_FLAG)
+# the codes that each converter read for MAC 0 to 7, and the trim code, from the bench's log
+typ: rtl layout
+	signoff sim $(CONFIG) whole --corner tt --samples 0 $(AT_FLAG) --out build/typ
+	@cat build/typ/spec/whole/*/command.log | sed -n '/^MAC  /,/^TRIM /p'
 
 SAMPLES ?= 20
 JOBS ?= $(shell nproc)

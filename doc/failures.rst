@@ -210,3 +210,13 @@ Retention bench: 60 us of power-down
   capacitors for tens of microseconds. One pattern took more than 10 minutes. The supply currents over 2 to 3 us
   (1.730 uA, every cell at one, ff) matched those over 40 to 60 us (1.726 uA), since only the header's leakage feeds
   a drifting rail, so the bench now runs 1.5 us and prints the drift between the halves of its last 0.5 us.
+
+Retention on the read-ground plan: three attempts
+  The retention bench by block group gave 4.33 uA (every cell at one) and 3.49 uA (checkerboard) at ff, 1.32 V,
+  85 C on the previous circuit. (1) Read stacks on a per-column RVSS pulled to VDD in power-down, a header over the
+  wordline drivers and the mux decode, headers over both flash converters, clamps on RWL, WWL, the selects and the
+  codes: 1.73 uA with every cell at one. The cells fell from 1.93 to 0.28 uA; what was left sat in the column write
+  drivers, ctrl and the copies of the column path, whose preamp tails (2 um long, off with about 0.9 V across)
+  leaked about 10 nA each. (2) A short device under every preamp tail and the rblload tail unit: 1.56 uA. (3) The
+  NBL ground switches off in power-down (NGND low from ctrl): 1.513 uA, worst with the checkerboard. The trimdac
+  copies in rblload then lost their enable logic, which switches nothing there.

@@ -115,6 +115,12 @@ def main():
     for (select, _), (a, b) in zip(expected, after):
         by_mac[select], by_mac[7 - select] = a, b
     print("MAC 0-7 read " + " ".join(str(by_mac[mac]) for mac in range(8)))
+    read_a = {select: a for (select, _), (a, _) in zip(expected, after)}
+    read_b = {7 - select: b for (select, _), (_, b) in zip(expected, after)}
+    print("MAC          " + " ".join(str(mac) for mac in range(8)))
+    print("converter A  " + " ".join(str(read_a.get(mac, "-")) for mac in range(8)))
+    print("converter B  " + " ".join(str(read_b.get(mac, "-")) for mac in range(8)))
+    print(f"TRIM         {result.code:03b}")
     code_errors = wrong(after)
     bits = [int(value > env["vdd"] / 2) for value in stored]
     want = [pattern_bit(column, row) for column in range(ROWS) for row in range(WRITTEN_ROWS)]

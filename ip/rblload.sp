@@ -33,7 +33,11 @@ XMUX NODE VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS OFF CONV VWL VDD VSS mux
 
 * converter input
 XPREC PREB CONV VDD precharge
-XTRIM VSS VSS VSS VSS CONV VDD VSS trimdac
+* trimdac load: its three weight devices, held off as the trimdac holds them outside the window, without the
+* enable logic, which would leak about 10 nA in power-down and switches nothing here
+XTW0 CONV VSS VSS VSS sg13_lv_nmos w=0.15u l=11u $ as the trimdac's bit 0
+XTW1 CONV VSS VSS VSS sg13_lv_nmos w=0.15u l=5.5u $ as the trimdac's bit 1
+XTW2 CONV VSS VSS VSS sg13_lv_nmos w=0.2u l=3.5u $ as the trimdac's bit 2
 Cwire_conv CONV VSS 15f $ mux to seven comparators, about 80 um of metal2
 
 * preamp inputs

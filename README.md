@@ -72,9 +72,9 @@ More figures, each with the run that made it:
 
 | Figure | Value | Run |
 |---|---|---|
-| drawn column | 10.80 um x 105.68 um; DRC 0 errors, LVS match (155 devices, 40 ports) | `signoff run signoff/column.toml` (CI) |
-| column wiring, extracted against the 10 fF estimate each | RBL 12.7 fF, WBL 16.6 fF, WBLB 14.6 fF | Magic extraction in `signoff run signoff/column.toml` |
-| NBL undershoot on the column alone | -167.4 to -132.7 mV (worst at sf) | CI, signoff/column.toml, five corners, extracted |
+| drawn column | 10.80 um x 116.04 um with its read-ground footer; DRC 0 errors, LVS match (158 devices, 43 ports) | `signoff run signoff/column.toml` (run here before the CI run) |
+| column wiring, extracted against the 10 fF estimate each | RBL 13.6 fF, WBL 17.6 fF, WBLB 16.0 fF, RVSS 15.1 fF | Magic extraction in `signoff run signoff/column.toml` |
+| NBL undershoot on the column alone | -162.7 to -129.8 mV (worst at sf) | signoff/column.toml, five corners, extracted, before NGND was gated in power-down |
 | sequencer | 0 failures in Icarus and Verilator, 0 unknown outputs after reset | CI, logic bench |
 | sequencer flow | routed with 0 violations; setup slack 4.428 ns, hold slack 0.129 ns (slow and fast, 5 % derate) | CI, flow bench |
 | crossings of the ranges | every row met at the five crossings | doc/crossings.rst, schematic converters, extracted column |
@@ -124,11 +124,11 @@ window, so part of that spread is common to the levels and the taps. doc/level_s
 |---|---|---|
 | write | ctrl, two columns and their row drivers, one write cycle of each polarity | failures, upsets, wwl_ns, flip_ns |
 | nbl | the same circuit | undershoot_mv of each polarity, ngnd_to_bst_ps |
-| mac | slice: ctrl, 16 row drivers, one column of ones through mux A, trimdac, flash A, replica, buffer, ladder | every level, margins to the taps, min_spacing_mv, cycle_ns, pedestal_mv, kick_input_mv, replica_error_mv |
+| mac | slice: ctrl, 16 row drivers, one column of ones through mux A, trimdac, flash A, replica, buffer, ladder | every level, margins to the taps, min_spacing_mv, cycle_ns, pedestal_mv, kick_input_mv, replica_error_mv, footer_mv |
 | trim | the slice, stepped cycle by cycle by the product trim search (finmac/trim.py) | code, errors_before, errors_after |
-| wake | the slice with the synthesised sequencer as sg13g2_stdcell transistors: PD release, PD raised during a write, RST_N pulsed with PD low | settle_ns, data_errors, ready_ns |
+| wake | the slice and a sparse column with the synthesised sequencer as sg13g2_stdcell transistors: PD release after a power-down from power-up, PD raised during a write for a power-down of one clock, RST_N pulsed with PD low | settle_ns, data_errors, ready_ns, lowest_one_vdd |
 | whole | the macro and the sequencer as sg13g2_stdcell transistors, stepped by finmac/wholebench.py | errors, active_uw, the codes |
-| retention | the macro in power-down with the sequencer as transistors, CLK stopped, run by finmac/deckbench.py | idd_ua, seq_ua |
+| retention | the macro entering power-down from the PD pin (three CLK rises, then CLK stopped), every cell at one and a checkerboard, each block group on its own supply, run by finmac/retention.py | idd_ua and each group's current (doc/retention.rst) |
 | buffer | the buffer with its ladder and bias load, loop broken at the inverting input | phase_margin_deg, tail voltage |
 | comparator | one comparator on a slow ramp, and a flash's seven on a shared precharged node | offset_mv, decision_ns, kick_mv, memory_mv, tail_mv |
 | model | block runs (read current, capacitances, comparator population, noise, trim step, taps) and the first pass of the slice (MAC 0 to 7), then the Python model | spacing_error_pct, code_error_pct, untrimmed_error_pct |
