@@ -220,3 +220,9 @@ Retention on the read-ground plan: three attempts
   leaked about 10 nA each. (2) A short device under every preamp tail and the rblload tail unit: 1.56 uA. (3) The
   NBL ground switches off in power-down (NGND low from ctrl): 1.513 uA, worst with the checkerboard. The trimdac
   copies in rblload then lost their enable logic, which switches nothing there.
+
+Model reference deck: a capacitor for the sixteen idle row drivers
+  The sixteen row drivers of the reference deck only load WIN, and a 70 fF MIM (16 times the 4.4 fF that each
+  draws at tt) in their place would have removed a sixth of the deck's devices. Against the drivers, with the
+  enable flop preset in both, the window moved by 1.1 ps at tt, 49 ps at ss (2.367 to 2.416 ns) and -19 ps at ff,
+  and the held level by -12.7 mV at ss and 6.0 mV at ff, so the drivers stay.

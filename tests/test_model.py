@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from finmac.model import fit, law
+from finmac.model import __main__ as model_main
+from finmac.model import fit, law, runs
 from finmac.trim import CENTRE
 
 CASES = Path(__file__).parent / "cases"
@@ -261,6 +262,17 @@ def test_reference_fails_on_unsettled_or_unordered_taps():
         fit.reference(REFERENCE.replace("1.0513 0.977", "0.977 1.0513"))
     with pytest.raises(fit.FitError, match="no 'taps' line"):
         fit.reference(REFERENCE.splitlines()[0])
+
+
+def test_reference_deck_lengthens_to_twice_its_cycles():
+    deck = Path(__file__).parents[1].joinpath("benches/model/reference.sp").read_text()
+    cycles = model_main.REFERENCE_CYCLES
+    longer = model_main.lengthened(deck)
+    assert f"rise={cycles}" in deck and f"rise={cycles}" not in longer
+    assert longer.count(f"rise={2 * cycles}") == deck.count(f"rise={cycles}")
+    assert f"tran 200p {5 + 40 * cycles}n" in longer
+    with pytest.raises(runs.BlockError):
+        model_main.lengthened(deck.replace("tran 200p", "tran 100p"))
 
 
 def test_offsets_of_known_copies_in_both_signs():

@@ -30,7 +30,7 @@ XRBIAS VDD VBN 0 rppd w=0.5u l=90u b=0 $ about 46 kOhm
 XMBIAS VBN VBN 0 0 sg13_lv_nmos w=4u l=2u ng=4 $ four preamp tail units
 
 * column path: column, mux A with seven idle inputs, trimdac and flash A
-VCOLDC col_dc 0 pwl(0 {lev8} 10n {lev8} 150n {lev8} 160n {lev7} 300n {lev7} 310n {lev6} 450n {lev6} 460n {lev5} 600n {lev5} 610n {lev4} 750n {lev4} 760n {lev3} 900n {lev3} 910n {lev2} 1050n {lev2} 1060n {lev1} 1200n {lev1} 1210n {lev0} 1350n {lev0})
+VCOLDC col_dc 0 pwl(0 {lev8} 10n {lev8} 100n {lev8} 110n {lev7} 200n {lev7} 210n {lev6} 300n {lev6} 310n {lev5} 400n {lev5} 410n {lev4} 500n {lev4} 510n {lev3} 600n {lev3} 610n {lev2} 700n {lev2} 710n {lev1} 800n {lev1} 810n {lev0} 900n {lev0})
 VCOL col_host col_dc sin(0 {amp} {freq})
 RCOL col_host COLS 1k $ source resistance
 VSENSECOL COLS RBL0 0 $ ammeter, whole path
@@ -59,7 +59,7 @@ RBOT vbot_host VBOT 200 $ buffer output resistance
 XLADDER 0 VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD 0 ladder
 
 * replica bitline, driven at its inner node
-VREPDC rep_dc 0 pwl(0 {lev8} 10n {lev8} 150n {lev8} 160n {lev7} 300n {lev7} 310n {lev6} 450n {lev6} 460n {lev5} 600n {lev5} 610n {lev4} 750n {lev4} 760n {lev3} 900n {lev3} 910n {lev2} 1050n {lev2} 1060n {lev1} 1200n {lev1} 1210n {lev0} 1350n {lev0})
+VREPDC rep_dc 0 pwl(0 {lev8} 10n {lev8} 100n {lev8} 110n {lev7} 200n {lev7} 210n {lev6} 300n {lev6} 310n {lev5} 400n {lev5} 410n {lev4} 500n {lev4} 510n {lev3} 600n {lev3} 610n {lev2} 700n {lev2} 710n {lev1} 800n {lev1} 810n {lev0} 900n {lev0})
 VREP rep_host rep_dc sin(0 {amp} {freq})
 RREP rep_host REPS 1k $ source resistance
 VSENSEREP REPS XREPLICA.RBL 0 $ ammeter
@@ -84,8 +84,8 @@ XREPLICA PREB 0 0 VBN VDD VDD 0 VH VDD 0 replica
 
 .control
 set num_threads=1
-* stair k (0 = top) holds from 150 ns k + 10 ns; its last two periods, from 150 ns k + 50 ns, are read
-tran 0.1n 1350n 0 0.5n
+* stair k (0 = top) holds from 100 ns k + 10 ns; its last period, from 100 ns k + 50 ns, is read
+tran 0.1n 900n 0 0.5n
 let w = 2 * pi * 20e6
 let cw = cos(w * time)
 let sw = sin(w * time)
@@ -95,8 +95,8 @@ let iconv = i(vsenseconv)
 let vrep = v(xreplica.rbl)
 let irep = i(vsenserep)
 foreach stair 0 1 2 3 4 5 6 7 8
-  let from = 150n * $stair + 50n
-  let to = from + 100n
+  let from = 100n * $stair + 50n
+  let to = from + 50n
   meas tran level avg vcol from=$&from to=$&to
   meas tran icol0 avg icol from=$&from to=$&to
   meas tran iconv0 avg iconv from=$&from to=$&to

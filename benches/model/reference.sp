@@ -47,6 +47,17 @@ XTRIM 0 0 0 WINC TRIMOUT VDD 0 trimdac
 CTRIMOUT TRIMOUT 0 300f $ converter input, stands in for the column path
 XREPLICA PREB WINC SMP VBN FOOT VWL OFF VH VDD 0 replica
 .param bottom={0.566*vdd}
+
+* enabled from the start
+* ctrl's enable flop starts set, so the replica is never sampled in power-down, where SMP and the precharge pull the
+* hold capacitor to VDD and it then takes ten cycles to come down. The delay line starts at its clock-low values, and
+* the nodes that the enabled, clock-low state leaves floating (both bitline copies and their converter inputs) at
+* VDD, since without them the operating point fails at ss.
+.ic v(xctrl.enq)={vdd} v(xctrl.xfen.s1)=0
+.ic v(xctrl.xd03.n)={vdd} v(xctrl.xd05.n)={vdd} v(xctrl.xd15.n)={vdd} v(xctrl.xd20.n)={vdd} v(xctrl.xd21.n)={vdd}
+.ic v(xctrl.xd30.n)={vdd} v(xctrl.xd33.n)={vdd} v(xctrl.xd38.n)={vdd} v(xctrl.xtrd.n)={vdd} v(xctrl.xbsd.n)=0
+.ic v(xctrl.tbl)={vdd} v(xctrl.xtbload.conv)={vdd} v(xreplica.rbl)={vdd} v(xreplica.xload.conv)={vdd}
+.ic v(idle)={vdd} v(xidle.conv)={vdd}
 .ic v(vh)={bottom} v(vbot)={bottom} v(tap1)={vdd-(vdd-bottom)/7} v(tap2)={vdd-2*(vdd-bottom)/7}
 .ic v(tap3)={vdd-3*(vdd-bottom)/7} v(tap4)={vdd-4*(vdd-bottom)/7} v(tap5)={vdd-5*(vdd-bottom)/7}
 .ic v(tap6)={vdd-6*(vdd-bottom)/7}
@@ -60,20 +71,19 @@ XLADDER ENAB VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD 0 ladder
 
 .control
 set num_threads=1
-* The hold capacitor and the ladder start near the plan's VBOT, and the hold capacitor
-* keeps about half of its error each cycle, or more at ss, so the tenth cycle, which is
-* read, is within about 1 mV of steady state at every corner.
-tran 200p 205n
+* The hold capacitor and the ladder start near the plan's VBOT. The held level of the seventh cycle, which is read,
+* was within 0.7 mV of the tenth at all five corners.
+tran 200p 145n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran window trig v(winc) val=half rise=10 targ v(winc) val=half fall=10
-meas tran twindow when v(win)=half rise=10
+meas tran window trig v(winc) val=half rise=7 targ v(winc) val=half fall=7
+meas tran twindow when v(win)=half rise=7
 let tpedestal = twindow - 0.05n
 meas tran start find v(xreplica.rbl) at=tpedestal
-meas tran tsample when v(smp)=half rise=10
+meas tran tsample when v(smp)=half rise=7
 let tbefore = tsample - 0.02n
 meas tran evaluated find v(xreplica.rbl) at=tbefore
-meas tran tstrobe when v(stb)=half rise=10
+meas tran tstrobe when v(stb)=half rise=7
 meas tran held find v(vh) at=tstrobe
 let tidle = tstrobe - 0.1n
 meas tran idle find v(idle) at=tidle

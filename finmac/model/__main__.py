@@ -18,7 +18,9 @@ from finmac.waves import WaveError
 # The bench's over-range cycle and second pass test the column's memory, which the level law has no term for.
 SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7"
 SLICE_NS = 330
-REFERENCE_CYCLES = 10
+REFERENCE_CYCLES = 7
+FIRST_RISE_NS = 5
+PERIOD_NS = 20
 STACKS = 40
 STACKS_PER_VOLTAGE = 4
 COPIES = 28
@@ -47,20 +49,27 @@ def slice_spacing(env):
     return smallest, steps, errors
 
 
+def lengthened(deck):
+    """The reference deck run to twice as many cycles, reading the last."""
+    stop = FIRST_RISE_NS + PERIOD_NS * REFERENCE_CYCLES
+    deck, reads = re.subn(rf"\b(rise|fall)={REFERENCE_CYCLES}\b", rf"\1={2 * REFERENCE_CYCLES}", deck)
+    deck, stops = re.subn(rf"(?m)^tran 200p {stop}n$", f"tran 200p {stop + PERIOD_NS * REFERENCE_CYCLES}n", deck)
+    if not reads or stops != 1:
+        raise runs.BlockError(f"benches/model/reference.sp: no 'tran 200p {stop}n' and reads of cycle "
+                              f"{REFERENCE_CYCLES} to lengthen")
+    return deck
+
+
 def settled_reference(text, env):
-    """The reference run's record once its held level has settled: the deck reads its tenth cycle, and where the
+    """The reference run's record once its held level has settled: the deck reads its seventh cycle, and where the
     held level still moves there by more than the fit takes (a replica far from the column, as with the planted
-    replica fault at ss), the run is made again to the twentieth cycle."""
+    replica fault), the run is made again to twice as many cycles."""
     try:
         fit.reference(text)
         return text
     except fit.Unsettled:
         pass
-    deck = Path("benches/model/reference.sp").read_text()
-    deck, reads = re.subn(rf"\b(rise|fall)={REFERENCE_CYCLES}\b", rf"\1={2 * REFERENCE_CYCLES}", deck)
-    deck, stops = re.subn(r"(?m)^tran 200p 205n$", "tran 200p 405n", deck)
-    if not reads or stops != 1:
-        raise runs.BlockError("benches/model/reference.sp: no 'tran 200p 205n' and tenth-cycle reads to lengthen")
+    deck = lengthened(Path("benches/model/reference.sp").read_text())
     path = Path(env["folder"]) / "reference_long_source.sp"
     path.write_text(deck)
     return runs.run(path, env, "reference_long")
