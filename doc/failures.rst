@@ -219,7 +219,7 @@ Retention on the read-ground plan: three attempts
   drivers, ctrl and the copies of the column path, whose preamp tails (2 um long, off with about 0.9 V across)
   leaked about 10 nA each. (2) A short device under every preamp tail and the rblload tail unit: 1.56 uA. (3) The
   NBL ground switches off in power-down (NGND low from ctrl): 1.513 uA, worst with the checkerboard. The trimdac
-  copies in rblload then lost their enable logic, which switches nothing there.
+  copies in rblload then lost their enable logic, which switches nothing there: 1.494 uA, within the limit.
 
 Model reference deck: a capacitor for the sixteen idle row drivers
   The sixteen row drivers of the reference deck only load WIN, and a 70 fF MIM (16 times the 4.4 fF that each

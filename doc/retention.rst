@@ -26,17 +26,14 @@ with the extracted column, from ``signoff sim signoff/finmac.toml retention --co
 Group                                           before, ones   before, check  after, ones   after, check
 ==============================================  =============  =============  ============  ============
 cells (VDDC)                                    1.934          1.107          0.278         0.278
-column write drivers, precharge, footers (VDDP)  0.442          0.431          0.428         0.429
-wordline drivers, mux decode and ctrl (VDD)     0.628          0.628          0.306         0.306
+column write drivers, precharge, footers (VDDP) 0.442          0.431          0.428         0.429
+wordline drivers, mux decode and ctrl (VDD)     0.628          0.628          0.296         0.296
 muxes and converter-input precharge (VDDM)      0.112          0.111          0.014         0.015
 converters and trimdacs (VDDQ)                  0.636          0.636          0.040         0.040
-reference: replica, buffer, ladder (VDDR)       0.379          0.379          0.246         0.246
+reference: replica, buffer, ladder (VDDR)       0.379          0.379          0.236         0.236
 sequencer                                       0.200          0.200          0.200         0.200
-total                                           4.332          3.493          1.512         1.513
+total                                           4.332          3.493          1.492         1.494
 ==============================================  =============  =============  ============  ============
-
-The "after" columns are the run with the NGND gating and the stacked tails in place, before the trimdac copies in
-rblload lost their enable logic (about 20 nA less in an operating-point probe).
 
 Where the current went
 ----------------------
