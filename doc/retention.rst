@@ -26,7 +26,7 @@ with the extracted column, from ``signoff sim signoff/finmac.toml retention --co
 Group                                           before, ones   before, check  after, ones   after, check
 ==============================================  =============  =============  ============  ============
 cells (VDDC)                                    1.934          1.107          0.278         0.278
-column write drivers, precharge, footers (VDDP) 0.442          0.431          0.428         0.429
+column drivers, precharge, footers (VDDP)       0.442          0.431          0.428         0.429
 wordline drivers, mux decode and ctrl (VDD)     0.628          0.628          0.296         0.296
 muxes and converter-input precharge (VDDM)      0.112          0.111          0.014         0.015
 converters and trimdacs (VDDQ)                  0.636          0.636          0.040         0.040
