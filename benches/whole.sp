@@ -145,6 +145,8 @@ XLQB1 QB1 VHOST 0 hostload
 XLQB2 QB2 VHOST 0 hostload
 
 * power-up state of the array: every cell holds 0 until the pattern is written, so no latch starts metastable
+* The gated supplies start full, since with their headers off they have no operating point of their own.
+.ic v(xtop.vwl)={vdd} v(xtop.xflasha.vddf)={vdd} v(xtop.xflashb.vddf)={vdd}
 .ic v(xtop.xarray.xc0.xcell0.q)=0 v(xtop.xarray.xc0.xcell0.qb)={vdd} v(xtop.xarray.xc0.xcell1.q)=0 v(xtop.xarray.xc0.xcell1.qb)={vdd} v(xtop.xarray.xc0.xcell2.q)=0 v(xtop.xarray.xc0.xcell2.qb)={vdd} v(xtop.xarray.xc0.xcell3.q)=0 v(xtop.xarray.xc0.xcell3.qb)={vdd}
 .ic v(xtop.xarray.xc0.xcell4.q)=0 v(xtop.xarray.xc0.xcell4.qb)={vdd} v(xtop.xarray.xc0.xcell5.q)=0 v(xtop.xarray.xc0.xcell5.qb)={vdd} v(xtop.xarray.xc0.xcell6.q)=0 v(xtop.xarray.xc0.xcell6.qb)={vdd} v(xtop.xarray.xc0.xcell7.q)=0 v(xtop.xarray.xc0.xcell7.qb)={vdd}
 .ic v(xtop.xarray.xc0.xcell8.q)=0 v(xtop.xarray.xc0.xcell8.qb)={vdd} v(xtop.xarray.xc0.xcell9.q)=0 v(xtop.xarray.xc0.xcell9.qb)={vdd} v(xtop.xarray.xc0.xcell10.q)=0 v(xtop.xarray.xc0.xcell10.qb)={vdd} v(xtop.xarray.xc0.xcell11.q)=0 v(xtop.xarray.xc0.xcell11.qb)={vdd}

@@ -226,3 +226,9 @@ Model reference deck: a capacitor for the sixteen idle row drivers
   draws at tt) in their place would have removed a sixth of the deck's devices. Against the drivers, with the
   enable flop preset in both, the window moved by 1.1 ps at tt, 49 ps at ss (2.367 to 2.416 ns) and -19 ps at ff,
   and the held level by -12.7 mV at ss and 6.0 mV at ff, so the drivers stay.
+
+Whole bench: trapezoidal integration at wake-up
+  With the gated supplies in place, the whole bench under trapezoidal integration at reltol 1e-3 stopped at tt
+  with "timestep too small" 95.8 ns into the run, on a sequencer node, just after EN rises and the headers charge
+  their rails. The same deck under Gear at reltol 1e-3, the trim bench's setting, ran past that point. The whole
+  bench now uses Gear; the second, denser write pattern of the held-out run has not been run with it yet.

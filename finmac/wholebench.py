@@ -38,9 +38,10 @@ def idle_pins():
 def main():
     env = environment()
     cycles = FIRST_ACTIVE + WRITTEN_ROWS + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
-    # The whole macro runs at ngspice's default reltol of 1e-3 with trapezoidal integration, checked at the five
-    # corners and with the flash B fault; the level and spacing figures come from the mac bench at 1e-4.
-    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3", "method=trap"])
+    # The whole macro runs with Gear integration at reltol 1e-3, as the trim bench does; the level and spacing figures
+    # come from the mac bench at 1e-4. Trapezoidal integration stopped at tt with "timestep too small" once the
+    # headers turn on at wake-up.
+    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3"])
     mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
 
     def mac_cycle(select, code):

@@ -3,9 +3,11 @@
 FINMAC is a compute-in-memory macro for an always-on vision sensor on IHP SG13G2. A 16 x 16 8T SRAM sums up to seven
 activated rows on each decoupled read bitline (RBL) into one of eight analog MAC levels, and two 3-bit flash converters
 read one column of each half of the array at 50 MHz. Writes use a negative-bitline (NBL) assist. The macro has a
-power-down with retention and a wake-up sequencer that raises READY once the reference ladder has settled. Circuits
-are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim, for 1.08 V to 1.32 V and -40 C to 85 C. The column is
-drawn (KLayout, with the kit's PCells) and simulated as Magic's extraction; the rest is schematic.
+power-down with retention and a wake-up sequencer that raises READY once the reference ladder has settled. In
+power-down each column's read ground rises to VDD and the wordline drivers and converters lose their supply, so the
+macro draws under 1.5 uA at ff, 85 C (doc/retention.rst). Circuits are hand-written SPICE on sg13_lv MOS, rppd and
+cap_cmim, for 1.08 V to 1.32 V and -40 C to 85 C. The column is drawn (KLayout, with the kit's PCells) and simulated
+as Magic's extraction; the rest is schematic.
 
 ```
  ACT[15:0] WE WROW[15:0]        CLK   PD  RST_N                 TRIM[2:0]   CSEL[2:0]
@@ -138,7 +140,8 @@ window, so part of that spread is common to the levels and the taps. doc/level_s
 
 Benches use TSTEP 200 ps (50 ps for write and nbl) with the step left to the simulator, one ngspice thread, the KLU
 solver, rshunt=1e12 and reltol 1e-4. The mac, write and wake decks and the model's slice, reference and offset runs
-and the whole bench use trapezoidal integration, each checked against Gear (doc/failures.rst); the rest keep Gear.
+use trapezoidal integration, each checked against Gear (doc/failures.rst); the rest keep Gear. The whole bench went
+back to Gear when trapezoidal integration stopped at tt with the gated supplies in place.
 The host-stepped trim and whole benches run at reltol 1e-3, since they judge codes, not levels.
 
 Run time of each bench in the last CI run (commit 5a2ce6f, 8 cores; seconds from a run's deck to its last log
