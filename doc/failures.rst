@@ -230,5 +230,6 @@ Model reference deck: a capacitor for the sixteen idle row drivers
 Whole bench: trapezoidal integration at wake-up
   With the gated supplies in place, the whole bench under trapezoidal integration at reltol 1e-3 stopped at tt
   with "timestep too small" 95.8 ns into the run, on a sequencer node, just after EN rises and the headers charge
-  their rails. The same deck under Gear at reltol 1e-3, the trim bench's setting, ran past that point. The whole
+  their rails. The same deck under Gear at reltol 1e-3, the trim bench's setting, ran through at tt with 0 errors and 521 uW
+  (one run outside CI, 27 minutes on a loaded machine). The whole
   bench now uses Gear; the second, denser write pattern of the held-out run has not been run with it yet.
