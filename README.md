@@ -54,7 +54,7 @@ Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in b
 | Code errors for MAC 0 to 7 after trim (extracted column, schematic converters) | at most 0 | 0 at tt | met on the schematic |
 | Power-down release to the ladder within 10 mV | at most 200 | 178.6 ns (range 114.4 to 178.6, worst at ss) | met on the schematic |
 | Retained bits lost across power-down and wake-up | at most 0 | 0 at tt | met on the schematic |
-| Retention current in power-down | at most 1.5 | 3.3868 uA at ff | missed on the schematic |
+| Retention current in power-down | at most 1.5 | 1.4936 uA at ff (checkerboard; clean-clone run of bf4ddfd) | met, extracted column |
 | Active power at 50 MHz | at most 600 | 577.6 uW at tt | met on the schematic |
 | Whole circuit at typical: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Whole circuit at every corner: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
