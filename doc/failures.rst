@@ -105,8 +105,8 @@ Retention bench: bitcell nodes below the array under extraction
   With the drawn column in the macro's benches, the retention deck stopped with an .ic syntax error. The extraction
   flattens each bitcell, so xfinmac.xarray.xc0.xcell0.q becomes xfinmac.xarray.xc0.xcell0_q, and signoff renames
   only the nodes of column instances placed in the deck itself. The retention deck now runs through
-  finmac/deckbench.py, which renames the nodes once the netlist holds the extracted column, as the whole and trim
-  benches do for their own decks.
+  its own runner (finmac/retention.py), which names the nodes as the netlist does once it holds the extracted
+  column, as the whole and trim benches do for their own decks.
 
 Active power: 670 uW at tt
   The preamps and their copies in the two rblload cells drew about 270 uW, at 8 uA each. A split-supply probe of
@@ -233,3 +233,15 @@ Whole bench: trapezoidal integration at wake-up
   their rails. The same deck under Gear at reltol 1e-3, the trim bench's setting, ran through at tt with 0 errors and 521 uW
   (one run outside CI, 27 minutes on a loaded machine). The whole
   bench now uses Gear; the second, denser write pattern of the held-out run has not been run with it yet.
+
+Model: levels without the read ground
+  With the footers in place the model's minimum level spacing at ss came out 15.6 % above the transistors' (limit
+  10 %), because its read current came from stacks returned straight to ground while the column's k stacks share a
+  footer that rises about 9 mV at level 7. The stack deck now also measures the footer's resistance and a stack's
+  loss to a 20 mV lift of its read ground, and the level law takes that fraction off each stack's current: 7.0 % at
+  ss, 1.4 % at tt, 0.4 % at ff.
+
+Wake and retention benches: no operating point with the headers off
+  The wake bench at ss stopped at its first time point ("timestep too small", singular matrix at a delay-line node)
+  once the macro started powered down, because the rails behind the open headers (VWL and the flash supplies) had no
+  DC path but leakage. Both benches now start those rails at VDD with .ic, as after power-up.
