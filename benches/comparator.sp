@@ -38,7 +38,7 @@ VINO ino_host 0 pwl(0 {tapmid+shift+5m} 3.5n {tapmid+shift+5m} 3.6n {tapmid+shif
 + 14n {tapmid-span} 164n {tapmid+span})
 RINO ino_host INO 2k $ source resistance
 CINO INO 0 100f $ converter input
-XCO TAPO INO STBO VBN OUTO VDD 0 comparator
+XCO TAPO INO STBO VBN VDD OUTO VDD 0 comparator
 XLO OUTO VDD 0 hostload
 
 * Flash on one floating converter input
@@ -76,13 +76,13 @@ VBOT vbot_host 0 {0.55*vdd}
 RBOT vbot_host VBOT 200 $ buffer output resistance
 XLADDER 0 VBOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VDD 0 ladder
 
-XC1 TAP1 CONVIN STBF VBN T1 VDD 0 comparator
-XC2 TAP2 CONVIN STBF VBN T2 VDD 0 comparator
-XC3 TAP3 CONVIN STBF VBN T3 VDD 0 comparator
-XC4 TAP4 CONVIN STBF VBN T4 VDD 0 comparator
-XC5 TAP5 CONVIN STBF VBN T5 VDD 0 comparator
-XC6 TAP6 CONVIN STBF VBN T6 VDD 0 comparator
-XC7 VBOT CONVIN STBF VBN T7 VDD 0 comparator
+XC1 TAP1 CONVIN STBF VBN VDD T1 VDD 0 comparator
+XC2 TAP2 CONVIN STBF VBN VDD T2 VDD 0 comparator
+XC3 TAP3 CONVIN STBF VBN VDD T3 VDD 0 comparator
+XC4 TAP4 CONVIN STBF VBN VDD T4 VDD 0 comparator
+XC5 TAP5 CONVIN STBF VBN VDD T5 VDD 0 comparator
+XC6 TAP6 CONVIN STBF VBN VDD T6 VDD 0 comparator
+XC7 VBOT CONVIN STBF VBN VDD T7 VDD 0 comparator
 XL1 T1 VDD 0 hostload
 XL2 T2 VDD 0 hostload
 XL3 T3 VDD 0 hostload

@@ -1,7 +1,8 @@
 * comparator: static preamp, StrongARM latch, held output
 
-.subckt comparator INP INN STB VBN OUT VDD VSS
-XPRE INP INN VBN PREP PREN VDD VSS preamp
+.subckt comparator INP INN STB VBN EN OUT VDD VSS
+* EN is the preamp's tail switch: full swing, low in power-down.
+XPRE INP INN VBN EN PREP PREN VDD VSS preamp
 
 * latch input and tail
 XM1 DIFA PREP COMMON VSS sg13_lv_nmos w=2u l=0.2u $ 0.4 um2, offset divided by the preamp gain

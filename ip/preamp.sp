@@ -1,5 +1,5 @@
 * preamp: static NMOS-input stage ahead of the StrongARM latch
-.subckt preamp INP INN VBN OUTP OUTN VDD VSS
+.subckt preamp INP INN VBN EN OUTP OUTN VDD VSS
 * input pair
 * Every gate here loads the converter input, and the part of it that stops following
 * the tail when a device turns off makes that load depend on the input level. The
@@ -8,10 +8,11 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=6u l=0.5u $ 3 um2, 3.2 mV pair offset
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=6u l=0.5u $ matches XM1
 
 * tail
-* A short device under the long tail stacks it in power-down, where VBN is 0 and the tail would leak
-* about 10 nA with the input pair holding its drain near VDD (ff, 85 C). It drops a few mV in use.
+* A short switch under the long tail stacks it in power-down, where VBN is 0 and the tail would leak
+* about 10 nA with the input pair holding its drain near VDD (ff, 85 C). Its gate is a full-swing enable:
+* on VBN it was barely on at ss and starved the tail in some mismatch samples.
 XM3 TAIL VBN TAILS VSS sg13_lv_nmos w=1.25u l=2u $ 1.25 bias units, 5 uA, for the active power
-XM4 TAILS VBN VSS VSS sg13_lv_nmos w=4u l=0.13u $ stacks the tail in power-down
+XM4 TAILS EN VSS VSS sg13_lv_nmos w=4u l=0.13u $ tail switch, under 1 mV in use
 
 * loads
 * After a low cycle the outputs must settle well within PRE, because they couple onto

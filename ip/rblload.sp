@@ -41,13 +41,17 @@ XTW2 CONV VSS VSS VSS sg13_lv_nmos w=0.2u l=3.5u $ as the trimdac's bit 2
 Cwire_conv CONV VSS 15f $ mux to seven comparators, about 80 um of metal2
 
 * preamp inputs
-XP1 COPY1 CONV VBN P1 N1 VDD VSS preamp
-XP2 COPY2 CONV VBN P2 N2 VDD VSS preamp
-XP3 COPY3 CONV VBN P3 N3 VDD VSS preamp
-XP4 COPY4 CONV VBN P4 N4 VDD VSS preamp
-XP5 COPY5 CONV VBN P5 N5 VDD VSS preamp
-XP6 COPY6 CONV VBN P6 N6 VDD VSS preamp
-XP7 COPY7 CONV VBN P7 N7 VDD VSS preamp
+* Their tail switches take ON, the complement of OFF, full swing. It rises a cycle before the first window,
+* so the inverter is weak and long, for the least leakage in power-down.
+XONN ON OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XONP ON OFF VDD VDD sg13_lv_pmos w=0.3u l=1u $ about 7 ns into the eight switch gates
+XP1 COPY1 CONV VBN ON P1 N1 VDD VSS preamp
+XP2 COPY2 CONV VBN ON P2 N2 VDD VSS preamp
+XP3 COPY3 CONV VBN ON P3 N3 VDD VSS preamp
+XP4 COPY4 CONV VBN ON P4 N4 VDD VSS preamp
+XP5 COPY5 CONV VBN ON P5 N5 VDD VSS preamp
+XP6 COPY6 CONV VBN ON P6 N6 VDD VSS preamp
+XP7 COPY7 CONV VBN ON P7 N7 VDD VSS preamp
 
 * tap copies
 * A preamp's input charge depends on where the input sits against its tap, so
@@ -62,7 +66,7 @@ XRC5 COPY4 COPY5 VSS rppd w=0.5u l=37.6u b=0
 XRC6 COPY5 COPY6 VSS rppd w=0.5u l=37.6u b=0
 XRC7 COPY6 COPY7 VSS rppd w=0.5u l=37.6u b=0
 XMC COPY7 VBN TAILC VSS sg13_lv_nmos w=1u l=2u $ one preamp tail unit, off in power-down
-XMCS TAILC VBN VSS VSS sg13_lv_nmos w=4u l=0.13u $ stacks it in power-down, as in the preamp
+XMCS TAILC ON VSS VSS sg13_lv_nmos w=4u l=0.13u $ tail switch, as in the preamp
 XCC1 COPY1 VSS cap_cmim w=8u l=8u $ 0.1 pF against one preamp's kick
 XCC2 COPY2 VSS cap_cmim w=8u l=8u
 XCC3 COPY3 VSS cap_cmim w=8u l=8u

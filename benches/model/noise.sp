@@ -18,7 +18,7 @@ RTAP tap_host TAP 1.3k $ ladder segment
 CTAP TAP 0 1p $ tap decoupling
 VIN in_host 0 {tap} ac 1
 RIN in_host IN 10 $ source resistance, quiet against the preamp
-XC TAP IN 0 VBN OUT VDD 0 comparator
+XC TAP IN 0 VBN VDD OUT VDD 0 comparator
 XL OUT VDD 0 hostload
 
 .control
