@@ -245,3 +245,17 @@ Wake and retention benches: no operating point with the headers off
   The wake bench at ss stopped at its first time point ("timestep too small", singular matrix at a delay-line node)
   once the macro started powered down, because the rails behind the open headers (VWL and the flash supplies) had no
   DC path but leakage. Both benches now start those rails at VDD with .ic, as after power-up.
+
+Preamp: tail switch on VBN
+  The short device that stacks each preamp tail in power-down first took VBN on its gate, as the tail does. At ss,
+  1.08 V, -40 C VBN leaves it barely on, so in some mismatch samples it took most of the tail's headroom, and in
+  four of the ten mismatch runs of the model the offset deck found a comparator copy whose decision lay outside its
+  ramp (-22.4 mV at ss). Its gate now takes a full-swing enable: ON, the complement of OFF on the always-on
+  supply, in the flash and in rblload. Gating it from the flash's own supply instead, which floats down to about
+  0.14 V in power-down, left the switch partly on and cost about 10 nA of retention current at ff.
+
+Model load deck: no operating point in one mismatch sample
+  With the tail switches on ON, the load deck at ss, mismatch sample 2, found no operating point: gmin and source
+  stepping failed, and the transient's own operating point stopped on a singular matrix at a ladder node. The same
+  deck converges with 1,000 Newton iterations for the operating point in place of the default 100 (itl1), which
+  now stands in the options of every bench.
