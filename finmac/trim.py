@@ -2,16 +2,19 @@
 
 TRIM moves all seven thresholds together by 1/8 of a step per code, with 100b (4) at the centre. A code above its
 MAC value means the levels sit too low, so the search lowers TRIM, and a code below means they sit too high. The
-search converts MAC 0 to 7 once at the centre code. If any code is wrong and all wrong codes err the same way, it
-halves the interval between the centre and the end of the range in that direction, converting only the lowest and
-the highest of the wrong MAC values, and keeps the code nearest the centre that reads them right. Where no code in
-range does, it takes the end of the range. It never spends more than its budget.
+search converts MAC 0 to 7 once at the centre code. If every code is right, it converts MAC 0 to 7 again two codes
+either side, and where exactly one of those passes fails it keeps the code one step from the centre towards the
+other, since the levels then sit nearer one side of their taps. If any code is wrong and all wrong codes err the same
+way, it halves the interval between the centre and the end of the range in that direction, converting only the
+lowest and the highest of the wrong MAC values, and keeps the code nearest the centre that reads them right. Where no
+code in range does, it takes the end of the range. It never spends more than its budget.
 """
 from dataclasses import dataclass, field
 
 CENTRE = 4
 CODES = range(8)
-BUDGET = 16
+SPAN = 2
+BUDGET = 24
 
 
 @dataclass
@@ -46,7 +49,16 @@ def search(convert, budget=BUDGET):
     wrong = [mac for mac, code in zip(CODES, codes) if code != mac]
     high = any(code > mac for mac, code in zip(CODES, codes))
     low = any(code < mac for mac, code in zip(CODES, codes))
-    if not wrong or (high and low):
+    if not wrong:
+        # A clean pass does not tell where the levels sit between their taps.
+        lower = measure(CENTRE - SPAN, CODES) == list(CODES)
+        higher = measure(CENTRE + SPAN, CODES) == list(CODES)
+        if lower and not higher:
+            return Result(CENTRE - 1, 0, used, trail)
+        if higher and not lower:
+            return Result(CENTRE + 1, 0, used, trail)
+        return Result(CENTRE, 0, used, trail)
+    if high and low:
         return Result(CENTRE, len(wrong), used, trail)
 
     # levels too low: less trim current, so a lower code

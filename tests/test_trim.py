@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from finmac.trim import BUDGET, CENTRE, search
+from finmac.trim import BUDGET, CENTRE, SPAN, search
 
 
 def converter(offset, spread=(0,) * 8):
@@ -18,8 +18,18 @@ def converter(offset, spread=(0,) * 8):
 
 
 def test_centred_levels_keep_the_centre_code():
-    result = search(converter(0.0))
-    assert (result.code, result.errors_before, result.conversions) == (CENTRE, 0, 8)
+    convert = converter(0.0)
+    result = search(convert)
+    assert (result.code, result.errors_before, result.conversions) == (CENTRE, 0, 24)
+    assert [trim for trim, _ in convert.calls] == [CENTRE, CENTRE - SPAN, CENTRE + SPAN]
+
+
+@pytest.mark.parametrize("offset, code", [(0.3, 3), (-0.3, 5), (0.15, 4), (-0.15, 4)])
+def test_clean_pass_moves_towards_the_middle_of_the_taps(offset, code):
+    convert = converter(offset)
+    result = search(convert)
+    assert (result.code, result.errors_before) == (code, 0)
+    assert convert(result.code, list(range(8))) == list(range(8))
 
 
 @pytest.mark.parametrize("offset, code", [(0.6, 3), (0.7, 2), (0.9, 0), (-0.6, 5), (-0.7, 6), (-0.95, 7)])
