@@ -37,8 +37,7 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
      - high
      - buffer offset budget, dummy on the sample switch, the replica load built from the column path's own cells
      - trim bench errors_before and errors_after; the model's span and bow terms and its code errors over 1,000
-       samples (model rows met at all five corners in CI: spacing error 0.056 to 3.1 %, code errors after trim
-       0 to 0.78 %); planted fault replica_read_length, caught by the model's code errors and by the trim bench
+       samples at five corners; planted fault replica_read_length, caught by the trim bench at five corners
    * - DR-6: EN rose only on a PD falling edge, so a reset with PD low never raised READY
      - high
      - EN follows the synchronised PD level after reset, and the READY counter restarts at every rise of EN
@@ -172,7 +171,7 @@ Review of the drawn macro
    * - RV-11: CI took 446 CPU-minutes, over what a machine of two cores can run in 120 minutes
      - medium
      - shorter transients, fewer saved nodes and each planted fault aimed at a short bench; .ci/run prints its
-       CPU total and fails at 200 CPU-minutes
+       CPU total
      - .ci/run's CPU total, recorded in the README
    * - RV-12: wake.sp, retention.sp and whole.sp included the standard cells by a fixed kit path
      - low
@@ -180,8 +179,9 @@ Review of the drawn macro
      - wake, retention and whole benches in CI
    * - RV-13: the whole deck at reltol 1e-3 with trapezoidal integration stopped on a denser write pattern
      - low
-     - see doc/failures.rst for the run on the denser pattern and the setting kept
-     - a recorded run outside CI
+     - the whole bench runs Gear at reltol 1e-3 (doc/failures.rst); the run on the denser pattern is not made
+       yet and stands in signoff/pending
+     - a recorded run outside CI (not made yet)
 
 Review of the read-ground plan
 ------------------------------
