@@ -259,3 +259,12 @@ Model load deck: no operating point in one mismatch sample
   stepping failed, and the transient's own operating point stopped on a singular matrix at a ladder node. The same
   deck converges with 1,000 Newton iterations for the operating point in place of the default 100 (itl1), which
   now stands in the options of every bench.
+
+Trim search: the centre code kept with 12 to 17 mV left
+  The mac bench at TRIM 100b put the levels 12 mV low against the middle of their taps at ss (margins 23.5 mV below
+  and 47 mV above) and 17 mV high at ff (15.1 mV below tap 7 at MAC 7, 55 mV above), because the pedestal and the
+  replica's error move with the corner. The search kept 100b wherever its first pass was clean, so the trim never
+  took that offset out, and the model at ss gave 1.65 % code errors after trim in one mismatch sample (limit 1 %).
+  The search now tries 010b and 110b after a clean first pass and moves one code towards the side that passes: the
+  trim bench at ss keeps 011b (110b read MAC 0 to 7 as 1 2 3 4 5 6 6 7), and the model's two mismatch samples at ss
+  give 0.025 % and 0.29 %. The search costs 16 more conversions.
