@@ -125,6 +125,8 @@ XFINMAC CLK EN WE ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 
 * microseconds, but the supply currents had settled within 0.4 % by 2 us at ff (1.730 uA over 2 to 3 us
 * against 1.726 uA over 40 to 60 us), so the current is read over the last 0.5 us of a 1.5 us run, with its
 * drift between the two halves printed.
+* reltol 1e-3: against 1e-4, the worse total moved by 0.8 nA and each group by 3 nA or less, in two thirds of the time
+.option reltol=1e-3
 .tran 10n 1.5u
 
 .control

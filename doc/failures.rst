@@ -268,3 +268,8 @@ Trim search: the centre code kept with 12 to 17 mV left
   The search now tries 010b and 110b after a clean first pass and moves one code towards the side that passes: the
   trim bench at ss keeps 011b (110b read MAC 0 to 7 as 1 2 3 4 5 6 6 7), and the model's two mismatch samples at ss
   give 0.025 % and 0.29 %. The search costs 16 more conversions.
+
+Retention bench: reltol 1e-3 against 1e-4
+  At ff the retention bench at reltol 1e-4 read 1.4945 uA (every cell at one) and 1.4962 uA (checkerboard) in
+  1,298 s of one core. At 1e-3 it read 1.4929 and 1.4954 uA, with every group within 3 nA of the tight run, in 881 s,
+  so the bench now runs at 1e-3.
