@@ -30,39 +30,40 @@ VDD VDD 0 {vdd}
 * host: clock rising at 5 ns + 20 ns n, reset at power-up with PD high
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VDD 0 hostdrv
-* PD falls 1.1 ns after the rise of cycle 2, after a power-down since power-up. It rises 1.8 ns into the
-* write of cycle 16 and falls 1.1 ns after the rise of cycle 18, so the macro is powered down (OFF high)
+* PD falls 1.1 ns after the rise of cycle 1, after a power-down since power-up. It rises 1.8 ns into the
+* write of cycle 15 and falls 1.1 ns after the rise of cycle 17, so the macro is powered down (OFF high)
 * for a single clock and the read grounds come back from part-way up.
-VPD pd_host 0 pwl(0 {vdd} 46.1n {vdd} 46.15n 0 326.8n 0 326.85n {vdd} 366.1n {vdd} 366.15n 0)
+VPD pd_host 0 pwl(0 {vdd} 26.1n {vdd} 26.15n 0 306.8n 0 306.85n {vdd} 346.1n {vdd} 346.15n 0)
 XDPD pd_host PD VDD 0 hostdrv
-* reset at power-up, and again at 450 ns with PD low
-VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd} 450n {vdd} 450.05n 0 452n 0 452.05n {vdd})
+* reset at power-up, and again at 430 ns with PD low
+VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd} 430n {vdd} 430.05n 0 432n 0 432.05n {vdd})
 XDRSTN rstn_host RST_N VDD 0 hostdrv
 
-* write cycle 16: row 3 of the column to 0
-VWE we_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+* write cycle 15: row 3 of the column to 0
+VWE we_host 0 pwl(0 0 302n 0 302.05n {vdd} 322n {vdd} 322.05n 0)
 XDWE we_host WE VDD 0 hostdrv
-VWROW3 wrow3_host 0 pwl(0 0 322n 0 322.05n {vdd} 342n {vdd} 342.05n 0)
+VWROW3 wrow3_host 0 pwl(0 0 302n 0 302.05n {vdd} 322n {vdd} 322.05n 0)
 XDWROW3 wrow3_host WROW3 VDD 0 hostdrv
-VWD wd_host 0 pwl(0 {vdd} 322n {vdd} 322.05n 0 342n 0 342.05n {vdd})
+VWD wd_host 0 pwl(0 {vdd} 302n {vdd} 302.05n 0 322n 0 322.05n {vdd})
 XDWD wd_host WDATA0 VDD 0 hostdrv
 XDWROWX 0 WROWX VDD 0 hostdrv
-XDACT0 0 ACT0 VDD 0 hostdrv
-XDACT1 0 ACT1 VDD 0 hostdrv
-XDACT2 0 ACT2 VDD 0 hostdrv
-XDACT3 0 ACT3 VDD 0 hostdrv
-XDACT4 0 ACT4 VDD 0 hostdrv
-XDACT5 0 ACT5 VDD 0 hostdrv
-XDACT6 0 ACT6 VDD 0 hostdrv
-XDACT7 0 ACT7 VDD 0 hostdrv
-XDACT8 0 ACT8 VDD 0 hostdrv
-XDACT9 0 ACT9 VDD 0 hostdrv
-XDACT10 0 ACT10 VDD 0 hostdrv
-XDACT11 0 ACT11 VDD 0 hostdrv
-XDACT12 0 ACT12 VDD 0 hostdrv
-XDACT13 0 ACT13 VDD 0 hostdrv
-XDACT14 0 ACT14 VDD 0 hostdrv
-XDACT15 0 ACT15 VDD 0 hostdrv
+* the sixteen row inputs, all idle, on one driver
+XDACT 0 ACT0 VDD 0 hostdrv
+RACT1 ACT0 ACT1 10
+RACT2 ACT0 ACT2 10
+RACT3 ACT0 ACT3 10
+RACT4 ACT0 ACT4 10
+RACT5 ACT0 ACT5 10
+RACT6 ACT0 ACT6 10
+RACT7 ACT0 ACT7 10
+RACT8 ACT0 ACT8 10
+RACT9 ACT0 ACT9 10
+RACT10 ACT0 ACT10 10
+RACT11 ACT0 ACT11 10
+RACT12 ACT0 ACT12 10
+RACT13 ACT0 ACT13 10
+RACT14 ACT0 ACT14 10
+RACT15 ACT0 ACT15 10
 XDTRIM0 0 TRIM0 VDD 0 hostdrv
 XDTRIM1 0 TRIM1 VDD 0 hostdrv
 XDTRIM2 VDD TRIM2 VDD 0 hostdrv
@@ -90,7 +91,7 @@ XLREADY READY VDD 0 hostload
 * The gated supplies start full, since with their headers off they have no operating point of their own.
 .ic v(vwl)={vdd} v(xflasha.vddf)={vdd}
 
-.save v(vdd) v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(ready) v(pd) v(rst_n) v(wwl3)
+.save v(vdd) v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(ready) v(pd) v(rst_n)
 .save v(xsparse.xcell12.q)
 .save v(xcol.xcell0.q)
 .save v(xcol.xcell1.q)
@@ -111,85 +112,85 @@ XLREADY READY VDD 0 hostload
 
 .control
 set num_threads=1
-tran 200p 732n
+tran 200p 712n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 wrdata wake_pins.txt v(pd) v(rst_n) v(ready) v(vbot) v(tap6)
 wrdata wake.txt v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(xcol.xcell0.q) v(xcol.xcell1.q) v(xcol.xcell2.q) v(xcol.xcell3.q) v(xcol.xcell4.q) v(xcol.xcell5.q) v(xcol.xcell6.q) v(xcol.xcell7.q) v(xcol.xcell8.q) v(xcol.xcell9.q) v(xcol.xcell10.q) v(xcol.xcell11.q) v(xcol.xcell12.q) v(xcol.xcell13.q) v(xcol.xcell14.q) v(xcol.xcell15.q)
-meas tran ready_end find v(ready) at=730n
+meas tran ready_end find v(ready) at=710n
 
 * READY after each release, to read against the ladder's settling
-meas tran ready_first when v(ready)=$&half rise=1 from=46.1n
-meas tran ready_second when v(ready)=$&half rise=1 from=452n
-let ready_ns = (ready_first - 46.1n) * 1e9
-let ready_reset_ns = (ready_second - 452n) * 1e9
+meas tran ready_first when v(ready)=$&half rise=1 from=26.1n
+meas tran ready_second when v(ready)=$&half rise=1 from=432n
+let ready_ns = (ready_first - 26.1n) * 1e9
+let ready_reset_ns = (ready_second - 432n) * 1e9
 echo "ready_ns = $&ready_ns"
 echo "ready_reset_ns = $&ready_reset_ns"
 
 * lowest stored one over the run, dense column (row 3 until its write) and sparse column
-meas tran low_sparse min v(xsparse.xcell12.q) from=40n to=730n
-meas tran low_row3 min v(xcol.xcell3.q) from=40n to=320n
+meas tran low_sparse min v(xsparse.xcell12.q) from=20n to=710n
+meas tran low_row3 min v(xcol.xcell3.q) from=20n to=300n
 let lowest = low_sparse
 if low_row3 lt lowest
   let lowest = low_row3
 end
-meas tran low_0 min v(xcol.xcell0.q) from=40n to=730n
+meas tran low_0 min v(xcol.xcell0.q) from=20n to=710n
 if low_0 lt lowest
   let lowest = low_0
 end
-meas tran low_1 min v(xcol.xcell1.q) from=40n to=730n
+meas tran low_1 min v(xcol.xcell1.q) from=20n to=710n
 if low_1 lt lowest
   let lowest = low_1
 end
-meas tran low_2 min v(xcol.xcell2.q) from=40n to=730n
+meas tran low_2 min v(xcol.xcell2.q) from=20n to=710n
 if low_2 lt lowest
   let lowest = low_2
 end
-meas tran low_4 min v(xcol.xcell4.q) from=40n to=730n
+meas tran low_4 min v(xcol.xcell4.q) from=20n to=710n
 if low_4 lt lowest
   let lowest = low_4
 end
-meas tran low_5 min v(xcol.xcell5.q) from=40n to=730n
+meas tran low_5 min v(xcol.xcell5.q) from=20n to=710n
 if low_5 lt lowest
   let lowest = low_5
 end
-meas tran low_6 min v(xcol.xcell6.q) from=40n to=730n
+meas tran low_6 min v(xcol.xcell6.q) from=20n to=710n
 if low_6 lt lowest
   let lowest = low_6
 end
-meas tran low_7 min v(xcol.xcell7.q) from=40n to=730n
+meas tran low_7 min v(xcol.xcell7.q) from=20n to=710n
 if low_7 lt lowest
   let lowest = low_7
 end
-meas tran low_8 min v(xcol.xcell8.q) from=40n to=730n
+meas tran low_8 min v(xcol.xcell8.q) from=20n to=710n
 if low_8 lt lowest
   let lowest = low_8
 end
-meas tran low_9 min v(xcol.xcell9.q) from=40n to=730n
+meas tran low_9 min v(xcol.xcell9.q) from=20n to=710n
 if low_9 lt lowest
   let lowest = low_9
 end
-meas tran low_10 min v(xcol.xcell10.q) from=40n to=730n
+meas tran low_10 min v(xcol.xcell10.q) from=20n to=710n
 if low_10 lt lowest
   let lowest = low_10
 end
-meas tran low_11 min v(xcol.xcell11.q) from=40n to=730n
+meas tran low_11 min v(xcol.xcell11.q) from=20n to=710n
 if low_11 lt lowest
   let lowest = low_11
 end
-meas tran low_12 min v(xcol.xcell12.q) from=40n to=730n
+meas tran low_12 min v(xcol.xcell12.q) from=20n to=710n
 if low_12 lt lowest
   let lowest = low_12
 end
-meas tran low_13 min v(xcol.xcell13.q) from=40n to=730n
+meas tran low_13 min v(xcol.xcell13.q) from=20n to=710n
 if low_13 lt lowest
   let lowest = low_13
 end
-meas tran low_14 min v(xcol.xcell14.q) from=40n to=730n
+meas tran low_14 min v(xcol.xcell14.q) from=20n to=710n
 if low_14 lt lowest
   let lowest = low_14
 end
-meas tran low_15 min v(xcol.xcell15.q) from=40n to=730n
+meas tran low_15 min v(xcol.xcell15.q) from=20n to=710n
 if low_15 lt lowest
   let lowest = low_15
 end
