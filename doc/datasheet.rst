@@ -29,10 +29,11 @@ the seven decisions into the code, so one bubble costs one count. A three-bit tr
 shifts every level by TRIM/8 of a step, which the host can use to cancel the offset left between the replica and
 the columns.
 
-The host's trim search (finmac/trim.py) converts MAC 0 to 7 at 100b. Where every code is right, it converts them again
-at 010b and 110b, because a clean pass does not tell where the levels sit between their taps, and where exactly one of
-those passes fails it keeps the code one step from 100b towards the other. Where the first pass has errors, it halves
-its way towards the end of the range that corrects them. The search takes at most 24 conversions.
+The host's trim search (finmac/trim.py) converts MAC 0 to 7 at 100b. Where every code is right, it converts MAC 1, 3,
+5 and 7 at 010b and MAC 0, 2, 4 and 6 at 110b, because a clean pass does not tell where the levels sit between their
+taps, and where exactly one of those probes fails it keeps the code one step from 100b towards the other. Where the
+first pass has errors, it halves its way towards the end of the range that corrects them. The search takes at most
+16 conversions.
 
 In a write cycle the write wordline of the selected row opens for about 2 ns at ss. The column's NBL driver pulls
 the low write bitline to a node NEG, which a ground switch holds at 0 V until ctrl's NGND phase falls. The BST

@@ -267,7 +267,9 @@ Trim search: the centre code kept with 12 to 17 mV left
   took that offset out, and the model at ss gave 1.65 % code errors after trim in one mismatch sample (limit 1 %).
   The search now tries 010b and 110b after a clean first pass and moves one code towards the side that passes: the
   trim bench at ss keeps 011b (110b read MAC 0 to 7 as 1 2 3 4 5 6 6 7), and the model's two mismatch samples at ss
-  give 0.025 % and 0.29 %. The search costs 16 more conversions.
+  give 0.025 % and 0.29 %. Probing with half of the MAC values (1, 3, 5, 7 at 010b and 0, 2, 4, 6 at 110b) keeps
+  the search within its 16 conversions and gives 0.048 % and 0.34 % on the same two samples (model, recomputed from
+  their block runs). Probes one code from the centre moved less often and gave 0.60 % and 0.12 %.
 
 Retention bench: reltol 1e-3 against 1e-4
   At ff the retention bench at reltol 1e-4 read 1.4945 uA (every cell at one) and 1.4962 uA (checkerboard) in

@@ -14,7 +14,9 @@ from dataclasses import dataclass, field
 CENTRE = 4
 CODES = range(8)
 SPAN = 2
-BUDGET = 24
+RAISED = (1, 3, 5, 7)
+LOWERED = (0, 2, 4, 6)
+BUDGET = 16
 
 
 @dataclass
@@ -51,8 +53,8 @@ def search(convert, budget=BUDGET):
     low = any(code < mac for mac, code in zip(CODES, codes))
     if not wrong:
         # A clean pass does not tell where the levels sit between their taps.
-        lower = measure(CENTRE - SPAN, CODES) == list(CODES)
-        higher = measure(CENTRE + SPAN, CODES) == list(CODES)
+        lower = measure(CENTRE - SPAN, RAISED) == list(RAISED)
+        higher = measure(CENTRE + SPAN, LOWERED) == list(LOWERED)
         if lower and not higher:
             return Result(CENTRE - 1, 0, used, trail)
         if higher and not lower:

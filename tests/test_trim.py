@@ -20,7 +20,7 @@ def converter(offset, spread=(0,) * 8):
 def test_centred_levels_keep_the_centre_code():
     convert = converter(0.0)
     result = search(convert)
-    assert (result.code, result.errors_before, result.conversions) == (CENTRE, 0, 24)
+    assert (result.code, result.errors_before, result.conversions) == (CENTRE, 0, 16)
     assert [trim for trim, _ in convert.calls] == [CENTRE, CENTRE - SPAN, CENTRE + SPAN]
 
 
