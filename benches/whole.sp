@@ -13,7 +13,8 @@ VHOST VHOST 0 {vdd}
 * host clock, reset pulse and power-down pin
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VHOST 0 hostdrv
-VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd})
+* reset ends before the first CLK rise, which then samples PD high
+VRSTN rstn_host 0 pwl(0 0 2n 0 2.05n {vdd})
 XDRSTN rstn_host RST_N VHOST 0 hostdrv
 VPD pd_host 0 {vdd}
 XDPD pd_host PD VHOST 0 hostdrv
@@ -144,73 +145,43 @@ XLQB0 QB0 VHOST 0 hostload
 XLQB1 QB1 VHOST 0 hostload
 XLQB2 QB2 VHOST 0 hostload
 
-* power-up state of the array: every cell holds 0 until the pattern is written, so no latch starts metastable
 * The gated supplies start full, since with their headers off they have no operating point of their own.
 .ic v(xtop.vwl)={vdd} v(xtop.xflasha.vddf)={vdd} v(xtop.xflashb.vddf)={vdd}
-.ic v(xtop.xarray.xc0.xcell0.q)=0 v(xtop.xarray.xc0.xcell0.qb)={vdd} v(xtop.xarray.xc0.xcell1.q)=0 v(xtop.xarray.xc0.xcell1.qb)={vdd} v(xtop.xarray.xc0.xcell2.q)=0 v(xtop.xarray.xc0.xcell2.qb)={vdd} v(xtop.xarray.xc0.xcell3.q)=0 v(xtop.xarray.xc0.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc0.xcell4.q)=0 v(xtop.xarray.xc0.xcell4.qb)={vdd} v(xtop.xarray.xc0.xcell5.q)=0 v(xtop.xarray.xc0.xcell5.qb)={vdd} v(xtop.xarray.xc0.xcell6.q)=0 v(xtop.xarray.xc0.xcell6.qb)={vdd} v(xtop.xarray.xc0.xcell7.q)=0 v(xtop.xarray.xc0.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc0.xcell8.q)=0 v(xtop.xarray.xc0.xcell8.qb)={vdd} v(xtop.xarray.xc0.xcell9.q)=0 v(xtop.xarray.xc0.xcell9.qb)={vdd} v(xtop.xarray.xc0.xcell10.q)=0 v(xtop.xarray.xc0.xcell10.qb)={vdd} v(xtop.xarray.xc0.xcell11.q)=0 v(xtop.xarray.xc0.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc0.xcell12.q)=0 v(xtop.xarray.xc0.xcell12.qb)={vdd} v(xtop.xarray.xc0.xcell13.q)=0 v(xtop.xarray.xc0.xcell13.qb)={vdd} v(xtop.xarray.xc0.xcell14.q)=0 v(xtop.xarray.xc0.xcell14.qb)={vdd} v(xtop.xarray.xc0.xcell15.q)=0 v(xtop.xarray.xc0.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc1.xcell0.q)=0 v(xtop.xarray.xc1.xcell0.qb)={vdd} v(xtop.xarray.xc1.xcell1.q)=0 v(xtop.xarray.xc1.xcell1.qb)={vdd} v(xtop.xarray.xc1.xcell2.q)=0 v(xtop.xarray.xc1.xcell2.qb)={vdd} v(xtop.xarray.xc1.xcell3.q)=0 v(xtop.xarray.xc1.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc1.xcell4.q)=0 v(xtop.xarray.xc1.xcell4.qb)={vdd} v(xtop.xarray.xc1.xcell5.q)=0 v(xtop.xarray.xc1.xcell5.qb)={vdd} v(xtop.xarray.xc1.xcell6.q)=0 v(xtop.xarray.xc1.xcell6.qb)={vdd} v(xtop.xarray.xc1.xcell7.q)=0 v(xtop.xarray.xc1.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc1.xcell8.q)=0 v(xtop.xarray.xc1.xcell8.qb)={vdd} v(xtop.xarray.xc1.xcell9.q)=0 v(xtop.xarray.xc1.xcell9.qb)={vdd} v(xtop.xarray.xc1.xcell10.q)=0 v(xtop.xarray.xc1.xcell10.qb)={vdd} v(xtop.xarray.xc1.xcell11.q)=0 v(xtop.xarray.xc1.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc1.xcell12.q)=0 v(xtop.xarray.xc1.xcell12.qb)={vdd} v(xtop.xarray.xc1.xcell13.q)=0 v(xtop.xarray.xc1.xcell13.qb)={vdd} v(xtop.xarray.xc1.xcell14.q)=0 v(xtop.xarray.xc1.xcell14.qb)={vdd} v(xtop.xarray.xc1.xcell15.q)=0 v(xtop.xarray.xc1.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc2.xcell0.q)=0 v(xtop.xarray.xc2.xcell0.qb)={vdd} v(xtop.xarray.xc2.xcell1.q)=0 v(xtop.xarray.xc2.xcell1.qb)={vdd} v(xtop.xarray.xc2.xcell2.q)=0 v(xtop.xarray.xc2.xcell2.qb)={vdd} v(xtop.xarray.xc2.xcell3.q)=0 v(xtop.xarray.xc2.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc2.xcell4.q)=0 v(xtop.xarray.xc2.xcell4.qb)={vdd} v(xtop.xarray.xc2.xcell5.q)=0 v(xtop.xarray.xc2.xcell5.qb)={vdd} v(xtop.xarray.xc2.xcell6.q)=0 v(xtop.xarray.xc2.xcell6.qb)={vdd} v(xtop.xarray.xc2.xcell7.q)=0 v(xtop.xarray.xc2.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc2.xcell8.q)=0 v(xtop.xarray.xc2.xcell8.qb)={vdd} v(xtop.xarray.xc2.xcell9.q)=0 v(xtop.xarray.xc2.xcell9.qb)={vdd} v(xtop.xarray.xc2.xcell10.q)=0 v(xtop.xarray.xc2.xcell10.qb)={vdd} v(xtop.xarray.xc2.xcell11.q)=0 v(xtop.xarray.xc2.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc2.xcell12.q)=0 v(xtop.xarray.xc2.xcell12.qb)={vdd} v(xtop.xarray.xc2.xcell13.q)=0 v(xtop.xarray.xc2.xcell13.qb)={vdd} v(xtop.xarray.xc2.xcell14.q)=0 v(xtop.xarray.xc2.xcell14.qb)={vdd} v(xtop.xarray.xc2.xcell15.q)=0 v(xtop.xarray.xc2.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc3.xcell0.q)=0 v(xtop.xarray.xc3.xcell0.qb)={vdd} v(xtop.xarray.xc3.xcell1.q)=0 v(xtop.xarray.xc3.xcell1.qb)={vdd} v(xtop.xarray.xc3.xcell2.q)=0 v(xtop.xarray.xc3.xcell2.qb)={vdd} v(xtop.xarray.xc3.xcell3.q)=0 v(xtop.xarray.xc3.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc3.xcell4.q)=0 v(xtop.xarray.xc3.xcell4.qb)={vdd} v(xtop.xarray.xc3.xcell5.q)=0 v(xtop.xarray.xc3.xcell5.qb)={vdd} v(xtop.xarray.xc3.xcell6.q)=0 v(xtop.xarray.xc3.xcell6.qb)={vdd} v(xtop.xarray.xc3.xcell7.q)=0 v(xtop.xarray.xc3.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc3.xcell8.q)=0 v(xtop.xarray.xc3.xcell8.qb)={vdd} v(xtop.xarray.xc3.xcell9.q)=0 v(xtop.xarray.xc3.xcell9.qb)={vdd} v(xtop.xarray.xc3.xcell10.q)=0 v(xtop.xarray.xc3.xcell10.qb)={vdd} v(xtop.xarray.xc3.xcell11.q)=0 v(xtop.xarray.xc3.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc3.xcell12.q)=0 v(xtop.xarray.xc3.xcell12.qb)={vdd} v(xtop.xarray.xc3.xcell13.q)=0 v(xtop.xarray.xc3.xcell13.qb)={vdd} v(xtop.xarray.xc3.xcell14.q)=0 v(xtop.xarray.xc3.xcell14.qb)={vdd} v(xtop.xarray.xc3.xcell15.q)=0 v(xtop.xarray.xc3.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc4.xcell0.q)=0 v(xtop.xarray.xc4.xcell0.qb)={vdd} v(xtop.xarray.xc4.xcell1.q)=0 v(xtop.xarray.xc4.xcell1.qb)={vdd} v(xtop.xarray.xc4.xcell2.q)=0 v(xtop.xarray.xc4.xcell2.qb)={vdd} v(xtop.xarray.xc4.xcell3.q)=0 v(xtop.xarray.xc4.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc4.xcell4.q)=0 v(xtop.xarray.xc4.xcell4.qb)={vdd} v(xtop.xarray.xc4.xcell5.q)=0 v(xtop.xarray.xc4.xcell5.qb)={vdd} v(xtop.xarray.xc4.xcell6.q)=0 v(xtop.xarray.xc4.xcell6.qb)={vdd} v(xtop.xarray.xc4.xcell7.q)=0 v(xtop.xarray.xc4.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc4.xcell8.q)=0 v(xtop.xarray.xc4.xcell8.qb)={vdd} v(xtop.xarray.xc4.xcell9.q)=0 v(xtop.xarray.xc4.xcell9.qb)={vdd} v(xtop.xarray.xc4.xcell10.q)=0 v(xtop.xarray.xc4.xcell10.qb)={vdd} v(xtop.xarray.xc4.xcell11.q)=0 v(xtop.xarray.xc4.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc4.xcell12.q)=0 v(xtop.xarray.xc4.xcell12.qb)={vdd} v(xtop.xarray.xc4.xcell13.q)=0 v(xtop.xarray.xc4.xcell13.qb)={vdd} v(xtop.xarray.xc4.xcell14.q)=0 v(xtop.xarray.xc4.xcell14.qb)={vdd} v(xtop.xarray.xc4.xcell15.q)=0 v(xtop.xarray.xc4.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc5.xcell0.q)=0 v(xtop.xarray.xc5.xcell0.qb)={vdd} v(xtop.xarray.xc5.xcell1.q)=0 v(xtop.xarray.xc5.xcell1.qb)={vdd} v(xtop.xarray.xc5.xcell2.q)=0 v(xtop.xarray.xc5.xcell2.qb)={vdd} v(xtop.xarray.xc5.xcell3.q)=0 v(xtop.xarray.xc5.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc5.xcell4.q)=0 v(xtop.xarray.xc5.xcell4.qb)={vdd} v(xtop.xarray.xc5.xcell5.q)=0 v(xtop.xarray.xc5.xcell5.qb)={vdd} v(xtop.xarray.xc5.xcell6.q)=0 v(xtop.xarray.xc5.xcell6.qb)={vdd} v(xtop.xarray.xc5.xcell7.q)=0 v(xtop.xarray.xc5.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc5.xcell8.q)=0 v(xtop.xarray.xc5.xcell8.qb)={vdd} v(xtop.xarray.xc5.xcell9.q)=0 v(xtop.xarray.xc5.xcell9.qb)={vdd} v(xtop.xarray.xc5.xcell10.q)=0 v(xtop.xarray.xc5.xcell10.qb)={vdd} v(xtop.xarray.xc5.xcell11.q)=0 v(xtop.xarray.xc5.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc5.xcell12.q)=0 v(xtop.xarray.xc5.xcell12.qb)={vdd} v(xtop.xarray.xc5.xcell13.q)=0 v(xtop.xarray.xc5.xcell13.qb)={vdd} v(xtop.xarray.xc5.xcell14.q)=0 v(xtop.xarray.xc5.xcell14.qb)={vdd} v(xtop.xarray.xc5.xcell15.q)=0 v(xtop.xarray.xc5.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc6.xcell0.q)=0 v(xtop.xarray.xc6.xcell0.qb)={vdd} v(xtop.xarray.xc6.xcell1.q)=0 v(xtop.xarray.xc6.xcell1.qb)={vdd} v(xtop.xarray.xc6.xcell2.q)=0 v(xtop.xarray.xc6.xcell2.qb)={vdd} v(xtop.xarray.xc6.xcell3.q)=0 v(xtop.xarray.xc6.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc6.xcell4.q)=0 v(xtop.xarray.xc6.xcell4.qb)={vdd} v(xtop.xarray.xc6.xcell5.q)=0 v(xtop.xarray.xc6.xcell5.qb)={vdd} v(xtop.xarray.xc6.xcell6.q)=0 v(xtop.xarray.xc6.xcell6.qb)={vdd} v(xtop.xarray.xc6.xcell7.q)=0 v(xtop.xarray.xc6.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc6.xcell8.q)=0 v(xtop.xarray.xc6.xcell8.qb)={vdd} v(xtop.xarray.xc6.xcell9.q)=0 v(xtop.xarray.xc6.xcell9.qb)={vdd} v(xtop.xarray.xc6.xcell10.q)=0 v(xtop.xarray.xc6.xcell10.qb)={vdd} v(xtop.xarray.xc6.xcell11.q)=0 v(xtop.xarray.xc6.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc6.xcell12.q)=0 v(xtop.xarray.xc6.xcell12.qb)={vdd} v(xtop.xarray.xc6.xcell13.q)=0 v(xtop.xarray.xc6.xcell13.qb)={vdd} v(xtop.xarray.xc6.xcell14.q)=0 v(xtop.xarray.xc6.xcell14.qb)={vdd} v(xtop.xarray.xc6.xcell15.q)=0 v(xtop.xarray.xc6.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc7.xcell0.q)=0 v(xtop.xarray.xc7.xcell0.qb)={vdd} v(xtop.xarray.xc7.xcell1.q)=0 v(xtop.xarray.xc7.xcell1.qb)={vdd} v(xtop.xarray.xc7.xcell2.q)=0 v(xtop.xarray.xc7.xcell2.qb)={vdd} v(xtop.xarray.xc7.xcell3.q)=0 v(xtop.xarray.xc7.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc7.xcell4.q)=0 v(xtop.xarray.xc7.xcell4.qb)={vdd} v(xtop.xarray.xc7.xcell5.q)=0 v(xtop.xarray.xc7.xcell5.qb)={vdd} v(xtop.xarray.xc7.xcell6.q)=0 v(xtop.xarray.xc7.xcell6.qb)={vdd} v(xtop.xarray.xc7.xcell7.q)=0 v(xtop.xarray.xc7.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc7.xcell8.q)=0 v(xtop.xarray.xc7.xcell8.qb)={vdd} v(xtop.xarray.xc7.xcell9.q)=0 v(xtop.xarray.xc7.xcell9.qb)={vdd} v(xtop.xarray.xc7.xcell10.q)=0 v(xtop.xarray.xc7.xcell10.qb)={vdd} v(xtop.xarray.xc7.xcell11.q)=0 v(xtop.xarray.xc7.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc7.xcell12.q)=0 v(xtop.xarray.xc7.xcell12.qb)={vdd} v(xtop.xarray.xc7.xcell13.q)=0 v(xtop.xarray.xc7.xcell13.qb)={vdd} v(xtop.xarray.xc7.xcell14.q)=0 v(xtop.xarray.xc7.xcell14.qb)={vdd} v(xtop.xarray.xc7.xcell15.q)=0 v(xtop.xarray.xc7.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc8.xcell0.q)=0 v(xtop.xarray.xc8.xcell0.qb)={vdd} v(xtop.xarray.xc8.xcell1.q)=0 v(xtop.xarray.xc8.xcell1.qb)={vdd} v(xtop.xarray.xc8.xcell2.q)=0 v(xtop.xarray.xc8.xcell2.qb)={vdd} v(xtop.xarray.xc8.xcell3.q)=0 v(xtop.xarray.xc8.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc8.xcell4.q)=0 v(xtop.xarray.xc8.xcell4.qb)={vdd} v(xtop.xarray.xc8.xcell5.q)=0 v(xtop.xarray.xc8.xcell5.qb)={vdd} v(xtop.xarray.xc8.xcell6.q)=0 v(xtop.xarray.xc8.xcell6.qb)={vdd} v(xtop.xarray.xc8.xcell7.q)=0 v(xtop.xarray.xc8.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc8.xcell8.q)=0 v(xtop.xarray.xc8.xcell8.qb)={vdd} v(xtop.xarray.xc8.xcell9.q)=0 v(xtop.xarray.xc8.xcell9.qb)={vdd} v(xtop.xarray.xc8.xcell10.q)=0 v(xtop.xarray.xc8.xcell10.qb)={vdd} v(xtop.xarray.xc8.xcell11.q)=0 v(xtop.xarray.xc8.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc8.xcell12.q)=0 v(xtop.xarray.xc8.xcell12.qb)={vdd} v(xtop.xarray.xc8.xcell13.q)=0 v(xtop.xarray.xc8.xcell13.qb)={vdd} v(xtop.xarray.xc8.xcell14.q)=0 v(xtop.xarray.xc8.xcell14.qb)={vdd} v(xtop.xarray.xc8.xcell15.q)=0 v(xtop.xarray.xc8.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc9.xcell0.q)=0 v(xtop.xarray.xc9.xcell0.qb)={vdd} v(xtop.xarray.xc9.xcell1.q)=0 v(xtop.xarray.xc9.xcell1.qb)={vdd} v(xtop.xarray.xc9.xcell2.q)=0 v(xtop.xarray.xc9.xcell2.qb)={vdd} v(xtop.xarray.xc9.xcell3.q)=0 v(xtop.xarray.xc9.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc9.xcell4.q)=0 v(xtop.xarray.xc9.xcell4.qb)={vdd} v(xtop.xarray.xc9.xcell5.q)=0 v(xtop.xarray.xc9.xcell5.qb)={vdd} v(xtop.xarray.xc9.xcell6.q)=0 v(xtop.xarray.xc9.xcell6.qb)={vdd} v(xtop.xarray.xc9.xcell7.q)=0 v(xtop.xarray.xc9.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc9.xcell8.q)=0 v(xtop.xarray.xc9.xcell8.qb)={vdd} v(xtop.xarray.xc9.xcell9.q)=0 v(xtop.xarray.xc9.xcell9.qb)={vdd} v(xtop.xarray.xc9.xcell10.q)=0 v(xtop.xarray.xc9.xcell10.qb)={vdd} v(xtop.xarray.xc9.xcell11.q)=0 v(xtop.xarray.xc9.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc9.xcell12.q)=0 v(xtop.xarray.xc9.xcell12.qb)={vdd} v(xtop.xarray.xc9.xcell13.q)=0 v(xtop.xarray.xc9.xcell13.qb)={vdd} v(xtop.xarray.xc9.xcell14.q)=0 v(xtop.xarray.xc9.xcell14.qb)={vdd} v(xtop.xarray.xc9.xcell15.q)=0 v(xtop.xarray.xc9.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc10.xcell0.q)=0 v(xtop.xarray.xc10.xcell0.qb)={vdd} v(xtop.xarray.xc10.xcell1.q)=0 v(xtop.xarray.xc10.xcell1.qb)={vdd} v(xtop.xarray.xc10.xcell2.q)=0 v(xtop.xarray.xc10.xcell2.qb)={vdd} v(xtop.xarray.xc10.xcell3.q)=0 v(xtop.xarray.xc10.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc10.xcell4.q)=0 v(xtop.xarray.xc10.xcell4.qb)={vdd} v(xtop.xarray.xc10.xcell5.q)=0 v(xtop.xarray.xc10.xcell5.qb)={vdd} v(xtop.xarray.xc10.xcell6.q)=0 v(xtop.xarray.xc10.xcell6.qb)={vdd} v(xtop.xarray.xc10.xcell7.q)=0 v(xtop.xarray.xc10.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc10.xcell8.q)=0 v(xtop.xarray.xc10.xcell8.qb)={vdd} v(xtop.xarray.xc10.xcell9.q)=0 v(xtop.xarray.xc10.xcell9.qb)={vdd} v(xtop.xarray.xc10.xcell10.q)=0 v(xtop.xarray.xc10.xcell10.qb)={vdd} v(xtop.xarray.xc10.xcell11.q)=0 v(xtop.xarray.xc10.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc10.xcell12.q)=0 v(xtop.xarray.xc10.xcell12.qb)={vdd} v(xtop.xarray.xc10.xcell13.q)=0 v(xtop.xarray.xc10.xcell13.qb)={vdd} v(xtop.xarray.xc10.xcell14.q)=0 v(xtop.xarray.xc10.xcell14.qb)={vdd} v(xtop.xarray.xc10.xcell15.q)=0 v(xtop.xarray.xc10.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc11.xcell0.q)=0 v(xtop.xarray.xc11.xcell0.qb)={vdd} v(xtop.xarray.xc11.xcell1.q)=0 v(xtop.xarray.xc11.xcell1.qb)={vdd} v(xtop.xarray.xc11.xcell2.q)=0 v(xtop.xarray.xc11.xcell2.qb)={vdd} v(xtop.xarray.xc11.xcell3.q)=0 v(xtop.xarray.xc11.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc11.xcell4.q)=0 v(xtop.xarray.xc11.xcell4.qb)={vdd} v(xtop.xarray.xc11.xcell5.q)=0 v(xtop.xarray.xc11.xcell5.qb)={vdd} v(xtop.xarray.xc11.xcell6.q)=0 v(xtop.xarray.xc11.xcell6.qb)={vdd} v(xtop.xarray.xc11.xcell7.q)=0 v(xtop.xarray.xc11.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc11.xcell8.q)=0 v(xtop.xarray.xc11.xcell8.qb)={vdd} v(xtop.xarray.xc11.xcell9.q)=0 v(xtop.xarray.xc11.xcell9.qb)={vdd} v(xtop.xarray.xc11.xcell10.q)=0 v(xtop.xarray.xc11.xcell10.qb)={vdd} v(xtop.xarray.xc11.xcell11.q)=0 v(xtop.xarray.xc11.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc11.xcell12.q)=0 v(xtop.xarray.xc11.xcell12.qb)={vdd} v(xtop.xarray.xc11.xcell13.q)=0 v(xtop.xarray.xc11.xcell13.qb)={vdd} v(xtop.xarray.xc11.xcell14.q)=0 v(xtop.xarray.xc11.xcell14.qb)={vdd} v(xtop.xarray.xc11.xcell15.q)=0 v(xtop.xarray.xc11.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc12.xcell0.q)=0 v(xtop.xarray.xc12.xcell0.qb)={vdd} v(xtop.xarray.xc12.xcell1.q)=0 v(xtop.xarray.xc12.xcell1.qb)={vdd} v(xtop.xarray.xc12.xcell2.q)=0 v(xtop.xarray.xc12.xcell2.qb)={vdd} v(xtop.xarray.xc12.xcell3.q)=0 v(xtop.xarray.xc12.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc12.xcell4.q)=0 v(xtop.xarray.xc12.xcell4.qb)={vdd} v(xtop.xarray.xc12.xcell5.q)=0 v(xtop.xarray.xc12.xcell5.qb)={vdd} v(xtop.xarray.xc12.xcell6.q)=0 v(xtop.xarray.xc12.xcell6.qb)={vdd} v(xtop.xarray.xc12.xcell7.q)=0 v(xtop.xarray.xc12.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc12.xcell8.q)=0 v(xtop.xarray.xc12.xcell8.qb)={vdd} v(xtop.xarray.xc12.xcell9.q)=0 v(xtop.xarray.xc12.xcell9.qb)={vdd} v(xtop.xarray.xc12.xcell10.q)=0 v(xtop.xarray.xc12.xcell10.qb)={vdd} v(xtop.xarray.xc12.xcell11.q)=0 v(xtop.xarray.xc12.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc12.xcell12.q)=0 v(xtop.xarray.xc12.xcell12.qb)={vdd} v(xtop.xarray.xc12.xcell13.q)=0 v(xtop.xarray.xc12.xcell13.qb)={vdd} v(xtop.xarray.xc12.xcell14.q)=0 v(xtop.xarray.xc12.xcell14.qb)={vdd} v(xtop.xarray.xc12.xcell15.q)=0 v(xtop.xarray.xc12.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc13.xcell0.q)=0 v(xtop.xarray.xc13.xcell0.qb)={vdd} v(xtop.xarray.xc13.xcell1.q)=0 v(xtop.xarray.xc13.xcell1.qb)={vdd} v(xtop.xarray.xc13.xcell2.q)=0 v(xtop.xarray.xc13.xcell2.qb)={vdd} v(xtop.xarray.xc13.xcell3.q)=0 v(xtop.xarray.xc13.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc13.xcell4.q)=0 v(xtop.xarray.xc13.xcell4.qb)={vdd} v(xtop.xarray.xc13.xcell5.q)=0 v(xtop.xarray.xc13.xcell5.qb)={vdd} v(xtop.xarray.xc13.xcell6.q)=0 v(xtop.xarray.xc13.xcell6.qb)={vdd} v(xtop.xarray.xc13.xcell7.q)=0 v(xtop.xarray.xc13.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc13.xcell8.q)=0 v(xtop.xarray.xc13.xcell8.qb)={vdd} v(xtop.xarray.xc13.xcell9.q)=0 v(xtop.xarray.xc13.xcell9.qb)={vdd} v(xtop.xarray.xc13.xcell10.q)=0 v(xtop.xarray.xc13.xcell10.qb)={vdd} v(xtop.xarray.xc13.xcell11.q)=0 v(xtop.xarray.xc13.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc13.xcell12.q)=0 v(xtop.xarray.xc13.xcell12.qb)={vdd} v(xtop.xarray.xc13.xcell13.q)=0 v(xtop.xarray.xc13.xcell13.qb)={vdd} v(xtop.xarray.xc13.xcell14.q)=0 v(xtop.xarray.xc13.xcell14.qb)={vdd} v(xtop.xarray.xc13.xcell15.q)=0 v(xtop.xarray.xc13.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc14.xcell0.q)=0 v(xtop.xarray.xc14.xcell0.qb)={vdd} v(xtop.xarray.xc14.xcell1.q)=0 v(xtop.xarray.xc14.xcell1.qb)={vdd} v(xtop.xarray.xc14.xcell2.q)=0 v(xtop.xarray.xc14.xcell2.qb)={vdd} v(xtop.xarray.xc14.xcell3.q)=0 v(xtop.xarray.xc14.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc14.xcell4.q)=0 v(xtop.xarray.xc14.xcell4.qb)={vdd} v(xtop.xarray.xc14.xcell5.q)=0 v(xtop.xarray.xc14.xcell5.qb)={vdd} v(xtop.xarray.xc14.xcell6.q)=0 v(xtop.xarray.xc14.xcell6.qb)={vdd} v(xtop.xarray.xc14.xcell7.q)=0 v(xtop.xarray.xc14.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc14.xcell8.q)=0 v(xtop.xarray.xc14.xcell8.qb)={vdd} v(xtop.xarray.xc14.xcell9.q)=0 v(xtop.xarray.xc14.xcell9.qb)={vdd} v(xtop.xarray.xc14.xcell10.q)=0 v(xtop.xarray.xc14.xcell10.qb)={vdd} v(xtop.xarray.xc14.xcell11.q)=0 v(xtop.xarray.xc14.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc14.xcell12.q)=0 v(xtop.xarray.xc14.xcell12.qb)={vdd} v(xtop.xarray.xc14.xcell13.q)=0 v(xtop.xarray.xc14.xcell13.qb)={vdd} v(xtop.xarray.xc14.xcell14.q)=0 v(xtop.xarray.xc14.xcell14.qb)={vdd} v(xtop.xarray.xc14.xcell15.q)=0 v(xtop.xarray.xc14.xcell15.qb)={vdd}
-.ic v(xtop.xarray.xc15.xcell0.q)=0 v(xtop.xarray.xc15.xcell0.qb)={vdd} v(xtop.xarray.xc15.xcell1.q)=0 v(xtop.xarray.xc15.xcell1.qb)={vdd} v(xtop.xarray.xc15.xcell2.q)=0 v(xtop.xarray.xc15.xcell2.qb)={vdd} v(xtop.xarray.xc15.xcell3.q)=0 v(xtop.xarray.xc15.xcell3.qb)={vdd}
-.ic v(xtop.xarray.xc15.xcell4.q)=0 v(xtop.xarray.xc15.xcell4.qb)={vdd} v(xtop.xarray.xc15.xcell5.q)=0 v(xtop.xarray.xc15.xcell5.qb)={vdd} v(xtop.xarray.xc15.xcell6.q)=0 v(xtop.xarray.xc15.xcell6.qb)={vdd} v(xtop.xarray.xc15.xcell7.q)=0 v(xtop.xarray.xc15.xcell7.qb)={vdd}
-.ic v(xtop.xarray.xc15.xcell8.q)=0 v(xtop.xarray.xc15.xcell8.qb)={vdd} v(xtop.xarray.xc15.xcell9.q)=0 v(xtop.xarray.xc15.xcell9.qb)={vdd} v(xtop.xarray.xc15.xcell10.q)=0 v(xtop.xarray.xc15.xcell10.qb)={vdd} v(xtop.xarray.xc15.xcell11.q)=0 v(xtop.xarray.xc15.xcell11.qb)={vdd}
-.ic v(xtop.xarray.xc15.xcell12.q)=0 v(xtop.xarray.xc15.xcell12.qb)={vdd} v(xtop.xarray.xc15.xcell13.q)=0 v(xtop.xarray.xc15.xcell13.qb)={vdd} v(xtop.xarray.xc15.xcell14.q)=0 v(xtop.xarray.xc15.xcell14.qb)={vdd} v(xtop.xarray.xc15.xcell15.q)=0 v(xtop.xarray.xc15.xcell15.qb)={vdd}
+* power-up state of the array: every cell holds 0 until the pattern is written, so no latch starts metastable
+* Only q is set, since qb follows through the cell's inverter. ngspice holds each .ic node by clearing its matrix
+* row at every operating-point iteration, a pass over all nodes, so a second node per cell doubled that cost.
+.ic v(xtop.xarray.xc0.xcell0.q)=0 v(xtop.xarray.xc0.xcell1.q)=0 v(xtop.xarray.xc0.xcell2.q)=0 v(xtop.xarray.xc0.xcell3.q)=0 v(xtop.xarray.xc0.xcell4.q)=0 v(xtop.xarray.xc0.xcell5.q)=0 v(xtop.xarray.xc0.xcell6.q)=0 v(xtop.xarray.xc0.xcell7.q)=0
+.ic v(xtop.xarray.xc0.xcell8.q)=0 v(xtop.xarray.xc0.xcell9.q)=0 v(xtop.xarray.xc0.xcell10.q)=0 v(xtop.xarray.xc0.xcell11.q)=0 v(xtop.xarray.xc0.xcell12.q)=0 v(xtop.xarray.xc0.xcell13.q)=0 v(xtop.xarray.xc0.xcell14.q)=0 v(xtop.xarray.xc0.xcell15.q)=0
+.ic v(xtop.xarray.xc1.xcell0.q)=0 v(xtop.xarray.xc1.xcell1.q)=0 v(xtop.xarray.xc1.xcell2.q)=0 v(xtop.xarray.xc1.xcell3.q)=0 v(xtop.xarray.xc1.xcell4.q)=0 v(xtop.xarray.xc1.xcell5.q)=0 v(xtop.xarray.xc1.xcell6.q)=0 v(xtop.xarray.xc1.xcell7.q)=0
+.ic v(xtop.xarray.xc1.xcell8.q)=0 v(xtop.xarray.xc1.xcell9.q)=0 v(xtop.xarray.xc1.xcell10.q)=0 v(xtop.xarray.xc1.xcell11.q)=0 v(xtop.xarray.xc1.xcell12.q)=0 v(xtop.xarray.xc1.xcell13.q)=0 v(xtop.xarray.xc1.xcell14.q)=0 v(xtop.xarray.xc1.xcell15.q)=0
+.ic v(xtop.xarray.xc2.xcell0.q)=0 v(xtop.xarray.xc2.xcell1.q)=0 v(xtop.xarray.xc2.xcell2.q)=0 v(xtop.xarray.xc2.xcell3.q)=0 v(xtop.xarray.xc2.xcell4.q)=0 v(xtop.xarray.xc2.xcell5.q)=0 v(xtop.xarray.xc2.xcell6.q)=0 v(xtop.xarray.xc2.xcell7.q)=0
+.ic v(xtop.xarray.xc2.xcell8.q)=0 v(xtop.xarray.xc2.xcell9.q)=0 v(xtop.xarray.xc2.xcell10.q)=0 v(xtop.xarray.xc2.xcell11.q)=0 v(xtop.xarray.xc2.xcell12.q)=0 v(xtop.xarray.xc2.xcell13.q)=0 v(xtop.xarray.xc2.xcell14.q)=0 v(xtop.xarray.xc2.xcell15.q)=0
+.ic v(xtop.xarray.xc3.xcell0.q)=0 v(xtop.xarray.xc3.xcell1.q)=0 v(xtop.xarray.xc3.xcell2.q)=0 v(xtop.xarray.xc3.xcell3.q)=0 v(xtop.xarray.xc3.xcell4.q)=0 v(xtop.xarray.xc3.xcell5.q)=0 v(xtop.xarray.xc3.xcell6.q)=0 v(xtop.xarray.xc3.xcell7.q)=0
+.ic v(xtop.xarray.xc3.xcell8.q)=0 v(xtop.xarray.xc3.xcell9.q)=0 v(xtop.xarray.xc3.xcell10.q)=0 v(xtop.xarray.xc3.xcell11.q)=0 v(xtop.xarray.xc3.xcell12.q)=0 v(xtop.xarray.xc3.xcell13.q)=0 v(xtop.xarray.xc3.xcell14.q)=0 v(xtop.xarray.xc3.xcell15.q)=0
+.ic v(xtop.xarray.xc4.xcell0.q)=0 v(xtop.xarray.xc4.xcell1.q)=0 v(xtop.xarray.xc4.xcell2.q)=0 v(xtop.xarray.xc4.xcell3.q)=0 v(xtop.xarray.xc4.xcell4.q)=0 v(xtop.xarray.xc4.xcell5.q)=0 v(xtop.xarray.xc4.xcell6.q)=0 v(xtop.xarray.xc4.xcell7.q)=0
+.ic v(xtop.xarray.xc4.xcell8.q)=0 v(xtop.xarray.xc4.xcell9.q)=0 v(xtop.xarray.xc4.xcell10.q)=0 v(xtop.xarray.xc4.xcell11.q)=0 v(xtop.xarray.xc4.xcell12.q)=0 v(xtop.xarray.xc4.xcell13.q)=0 v(xtop.xarray.xc4.xcell14.q)=0 v(xtop.xarray.xc4.xcell15.q)=0
+.ic v(xtop.xarray.xc5.xcell0.q)=0 v(xtop.xarray.xc5.xcell1.q)=0 v(xtop.xarray.xc5.xcell2.q)=0 v(xtop.xarray.xc5.xcell3.q)=0 v(xtop.xarray.xc5.xcell4.q)=0 v(xtop.xarray.xc5.xcell5.q)=0 v(xtop.xarray.xc5.xcell6.q)=0 v(xtop.xarray.xc5.xcell7.q)=0
+.ic v(xtop.xarray.xc5.xcell8.q)=0 v(xtop.xarray.xc5.xcell9.q)=0 v(xtop.xarray.xc5.xcell10.q)=0 v(xtop.xarray.xc5.xcell11.q)=0 v(xtop.xarray.xc5.xcell12.q)=0 v(xtop.xarray.xc5.xcell13.q)=0 v(xtop.xarray.xc5.xcell14.q)=0 v(xtop.xarray.xc5.xcell15.q)=0
+.ic v(xtop.xarray.xc6.xcell0.q)=0 v(xtop.xarray.xc6.xcell1.q)=0 v(xtop.xarray.xc6.xcell2.q)=0 v(xtop.xarray.xc6.xcell3.q)=0 v(xtop.xarray.xc6.xcell4.q)=0 v(xtop.xarray.xc6.xcell5.q)=0 v(xtop.xarray.xc6.xcell6.q)=0 v(xtop.xarray.xc6.xcell7.q)=0
+.ic v(xtop.xarray.xc6.xcell8.q)=0 v(xtop.xarray.xc6.xcell9.q)=0 v(xtop.xarray.xc6.xcell10.q)=0 v(xtop.xarray.xc6.xcell11.q)=0 v(xtop.xarray.xc6.xcell12.q)=0 v(xtop.xarray.xc6.xcell13.q)=0 v(xtop.xarray.xc6.xcell14.q)=0 v(xtop.xarray.xc6.xcell15.q)=0
+.ic v(xtop.xarray.xc7.xcell0.q)=0 v(xtop.xarray.xc7.xcell1.q)=0 v(xtop.xarray.xc7.xcell2.q)=0 v(xtop.xarray.xc7.xcell3.q)=0 v(xtop.xarray.xc7.xcell4.q)=0 v(xtop.xarray.xc7.xcell5.q)=0 v(xtop.xarray.xc7.xcell6.q)=0 v(xtop.xarray.xc7.xcell7.q)=0
+.ic v(xtop.xarray.xc7.xcell8.q)=0 v(xtop.xarray.xc7.xcell9.q)=0 v(xtop.xarray.xc7.xcell10.q)=0 v(xtop.xarray.xc7.xcell11.q)=0 v(xtop.xarray.xc7.xcell12.q)=0 v(xtop.xarray.xc7.xcell13.q)=0 v(xtop.xarray.xc7.xcell14.q)=0 v(xtop.xarray.xc7.xcell15.q)=0
+.ic v(xtop.xarray.xc8.xcell0.q)=0 v(xtop.xarray.xc8.xcell1.q)=0 v(xtop.xarray.xc8.xcell2.q)=0 v(xtop.xarray.xc8.xcell3.q)=0 v(xtop.xarray.xc8.xcell4.q)=0 v(xtop.xarray.xc8.xcell5.q)=0 v(xtop.xarray.xc8.xcell6.q)=0 v(xtop.xarray.xc8.xcell7.q)=0
+.ic v(xtop.xarray.xc8.xcell8.q)=0 v(xtop.xarray.xc8.xcell9.q)=0 v(xtop.xarray.xc8.xcell10.q)=0 v(xtop.xarray.xc8.xcell11.q)=0 v(xtop.xarray.xc8.xcell12.q)=0 v(xtop.xarray.xc8.xcell13.q)=0 v(xtop.xarray.xc8.xcell14.q)=0 v(xtop.xarray.xc8.xcell15.q)=0
+.ic v(xtop.xarray.xc9.xcell0.q)=0 v(xtop.xarray.xc9.xcell1.q)=0 v(xtop.xarray.xc9.xcell2.q)=0 v(xtop.xarray.xc9.xcell3.q)=0 v(xtop.xarray.xc9.xcell4.q)=0 v(xtop.xarray.xc9.xcell5.q)=0 v(xtop.xarray.xc9.xcell6.q)=0 v(xtop.xarray.xc9.xcell7.q)=0
+.ic v(xtop.xarray.xc9.xcell8.q)=0 v(xtop.xarray.xc9.xcell9.q)=0 v(xtop.xarray.xc9.xcell10.q)=0 v(xtop.xarray.xc9.xcell11.q)=0 v(xtop.xarray.xc9.xcell12.q)=0 v(xtop.xarray.xc9.xcell13.q)=0 v(xtop.xarray.xc9.xcell14.q)=0 v(xtop.xarray.xc9.xcell15.q)=0
+.ic v(xtop.xarray.xc10.xcell0.q)=0 v(xtop.xarray.xc10.xcell1.q)=0 v(xtop.xarray.xc10.xcell2.q)=0 v(xtop.xarray.xc10.xcell3.q)=0 v(xtop.xarray.xc10.xcell4.q)=0 v(xtop.xarray.xc10.xcell5.q)=0 v(xtop.xarray.xc10.xcell6.q)=0 v(xtop.xarray.xc10.xcell7.q)=0
+.ic v(xtop.xarray.xc10.xcell8.q)=0 v(xtop.xarray.xc10.xcell9.q)=0 v(xtop.xarray.xc10.xcell10.q)=0 v(xtop.xarray.xc10.xcell11.q)=0 v(xtop.xarray.xc10.xcell12.q)=0 v(xtop.xarray.xc10.xcell13.q)=0 v(xtop.xarray.xc10.xcell14.q)=0 v(xtop.xarray.xc10.xcell15.q)=0
+.ic v(xtop.xarray.xc11.xcell0.q)=0 v(xtop.xarray.xc11.xcell1.q)=0 v(xtop.xarray.xc11.xcell2.q)=0 v(xtop.xarray.xc11.xcell3.q)=0 v(xtop.xarray.xc11.xcell4.q)=0 v(xtop.xarray.xc11.xcell5.q)=0 v(xtop.xarray.xc11.xcell6.q)=0 v(xtop.xarray.xc11.xcell7.q)=0
+.ic v(xtop.xarray.xc11.xcell8.q)=0 v(xtop.xarray.xc11.xcell9.q)=0 v(xtop.xarray.xc11.xcell10.q)=0 v(xtop.xarray.xc11.xcell11.q)=0 v(xtop.xarray.xc11.xcell12.q)=0 v(xtop.xarray.xc11.xcell13.q)=0 v(xtop.xarray.xc11.xcell14.q)=0 v(xtop.xarray.xc11.xcell15.q)=0
+.ic v(xtop.xarray.xc12.xcell0.q)=0 v(xtop.xarray.xc12.xcell1.q)=0 v(xtop.xarray.xc12.xcell2.q)=0 v(xtop.xarray.xc12.xcell3.q)=0 v(xtop.xarray.xc12.xcell4.q)=0 v(xtop.xarray.xc12.xcell5.q)=0 v(xtop.xarray.xc12.xcell6.q)=0 v(xtop.xarray.xc12.xcell7.q)=0
+.ic v(xtop.xarray.xc12.xcell8.q)=0 v(xtop.xarray.xc12.xcell9.q)=0 v(xtop.xarray.xc12.xcell10.q)=0 v(xtop.xarray.xc12.xcell11.q)=0 v(xtop.xarray.xc12.xcell12.q)=0 v(xtop.xarray.xc12.xcell13.q)=0 v(xtop.xarray.xc12.xcell14.q)=0 v(xtop.xarray.xc12.xcell15.q)=0
+.ic v(xtop.xarray.xc13.xcell0.q)=0 v(xtop.xarray.xc13.xcell1.q)=0 v(xtop.xarray.xc13.xcell2.q)=0 v(xtop.xarray.xc13.xcell3.q)=0 v(xtop.xarray.xc13.xcell4.q)=0 v(xtop.xarray.xc13.xcell5.q)=0 v(xtop.xarray.xc13.xcell6.q)=0 v(xtop.xarray.xc13.xcell7.q)=0
+.ic v(xtop.xarray.xc13.xcell8.q)=0 v(xtop.xarray.xc13.xcell9.q)=0 v(xtop.xarray.xc13.xcell10.q)=0 v(xtop.xarray.xc13.xcell11.q)=0 v(xtop.xarray.xc13.xcell12.q)=0 v(xtop.xarray.xc13.xcell13.q)=0 v(xtop.xarray.xc13.xcell14.q)=0 v(xtop.xarray.xc13.xcell15.q)=0
+.ic v(xtop.xarray.xc14.xcell0.q)=0 v(xtop.xarray.xc14.xcell1.q)=0 v(xtop.xarray.xc14.xcell2.q)=0 v(xtop.xarray.xc14.xcell3.q)=0 v(xtop.xarray.xc14.xcell4.q)=0 v(xtop.xarray.xc14.xcell5.q)=0 v(xtop.xarray.xc14.xcell6.q)=0 v(xtop.xarray.xc14.xcell7.q)=0
+.ic v(xtop.xarray.xc14.xcell8.q)=0 v(xtop.xarray.xc14.xcell9.q)=0 v(xtop.xarray.xc14.xcell10.q)=0 v(xtop.xarray.xc14.xcell11.q)=0 v(xtop.xarray.xc14.xcell12.q)=0 v(xtop.xarray.xc14.xcell13.q)=0 v(xtop.xarray.xc14.xcell14.q)=0 v(xtop.xarray.xc14.xcell15.q)=0
+.ic v(xtop.xarray.xc15.xcell0.q)=0 v(xtop.xarray.xc15.xcell1.q)=0 v(xtop.xarray.xc15.xcell2.q)=0 v(xtop.xarray.xc15.xcell3.q)=0 v(xtop.xarray.xc15.xcell4.q)=0 v(xtop.xarray.xc15.xcell5.q)=0 v(xtop.xarray.xc15.xcell6.q)=0 v(xtop.xarray.xc15.xcell7.q)=0
+.ic v(xtop.xarray.xc15.xcell8.q)=0 v(xtop.xarray.xc15.xcell9.q)=0 v(xtop.xarray.xc15.xcell10.q)=0 v(xtop.xarray.xc15.xcell11.q)=0 v(xtop.xarray.xc15.xcell12.q)=0 v(xtop.xarray.xc15.xcell13.q)=0 v(xtop.xarray.xc15.xcell14.q)=0 v(xtop.xarray.xc15.xcell15.q)=0
 
 .save v(qa0) v(qa1) v(qa2) v(qb0) v(qb1) v(qb2) v(ready) i(vdd)
 * written cells, read back at the end

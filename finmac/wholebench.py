@@ -15,7 +15,7 @@ from finmac.session import SimulationError
 ROWS = 16
 WRITTEN_ROWS = 7
 SELECTS = (0, 7, 1, 2, 3)
-PD_LOW_CYCLE = 2
+PD_LOW_CYCLE = 1
 FIRST_ACTIVE = PD_LOW_CYCLE + 2
 READY_WAIT = 12
 QA = ("qa0", "qa1", "qa2")
@@ -40,8 +40,9 @@ def main():
     cycles = FIRST_ACTIVE + WRITTEN_ROWS + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
     # The whole macro runs with Gear integration at reltol 1e-3, as the trim bench does; the level and spacing figures
     # come from the mac bench at 1e-4. Trapezoidal integration stopped at tt with "timestep too small" once the
-    # headers turn on at wake-up.
-    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3"])
+    # headers turn on at wake-up. The operating point's direct Newton run ends in NaN after its 100 iterations, so
+    # noopiter goes straight to gmin stepping, which gave the same solution.
+    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3", "noopiter"])
     mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
 
     def mac_cycle(select, code):
@@ -60,7 +61,7 @@ def main():
         return [a for a, _ in pairs]
 
     try:
-        # power-down, then PD falls; writes are taken from the third CLK rise after it
+        # power-down through the first CLK rise, then PD falls; writes are taken from the third CLK rise after it
         host.pins(pd=1)
         for _ in range(PD_LOW_CYCLE):
             host.step()
