@@ -258,7 +258,8 @@ Model load deck: no operating point in one mismatch sample
   With the tail switches on ON, the load deck at ss, mismatch sample 2, found no operating point: gmin and source
   stepping failed, and the transient's own operating point stopped on a singular matrix at a ladder node. The same
   deck converges with 1,000 Newton iterations for the operating point in place of the default 100 (itl1), which
-  now stands in the options of every bench.
+  the deck now sets. As an option of every bench it would have let the decks whose direct Newton run fails spend
+  ten times as long before gmin stepping.
 
 Trim search: the centre code kept with 12 to 17 mV left
   The mac bench at TRIM 100b put the levels 12 mV low against the middle of their taps at ss (margins 23.5 mV below

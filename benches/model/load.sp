@@ -82,6 +82,9 @@ XREPLICA PREB 0 0 VBN VDD VDD 0 VH VDD 0 replica
 .nodeset v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
 .nodeset v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
 
+* In one mismatch sample at ss the operating point needed more than the default 100 Newton iterations.
+.option itl1=1000
+
 .control
 set num_threads=1
 * stair k (0 = top) holds from 100 ns k + 10 ns; its last period, from 100 ns k + 50 ns, is read
