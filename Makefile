@@ -6,7 +6,7 @@ VDD ?=
 TEMP ?=
 AT_FLAG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl typ mc trim wake model writesweep test signoff check clean
+.PHONY: all rtl typ mc trim wake model writesweep wholedense test signoff check clean
 
 all: rtl
 
@@ -53,6 +53,11 @@ writesweep:
 # the error and noise model, fitted from its own block runs at one corner, nominal and two mismatch samples
 model: rtl
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 2 $(AT_FLAG)
+
+# the whole bench on the denser write pattern (every row written, both polarities in every column), outside CI
+wholedense: rtl layout
+	sed 's/finmac.wholebench"/finmac.wholebench --dense"/' $(CONFIG) > build/whole_dense.toml
+	signoff sim build/whole_dense.toml whole --corner $(CORNER) --samples 0 --out build/wholedense
 
 test:
 	python3 -m pytest -q tests

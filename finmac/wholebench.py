@@ -30,19 +30,32 @@ def pattern_bit(column, row):
     return int(row < ones(column))
 
 
+def dense_bit(column, row):
+    """The denser pattern: the bench's own in rows 0 to 6, and a checkerboard in rows 7 to 15."""
+    return pattern_bit(column, row) if row < WRITTEN_ROWS else (row + column) % 2
+
+
 def idle_pins():
     pins = {f"act{row}": 0 for row in range(ROWS)} | {f"wrow{row}": 0 for row in range(ROWS)}
     return pins | {f"wdata{column}": 0 for column in range(ROWS)} | {"we": 0}
 
 
-def main():
+def main(argv=sys.argv[1:]):
     env = environment()
-    cycles = FIRST_ACTIVE + WRITTEN_ROWS + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
+    # --dense writes every row, both polarities in every column, to check the integration setting outside CI
+    dense = "--dense" in argv
+    written = ROWS if dense else WRITTEN_ROWS
+    bit_of = dense_bit if dense else pattern_bit
+    cycles = FIRST_ACTIVE + written + READY_WAIT + len(SELECTS) + trim.BUDGET + 2
     # The whole macro runs with Gear integration at reltol 1e-3, as the trim bench does; the level and spacing figures
     # come from the mac bench at 1e-4. Trapezoidal integration stopped at tt with "timestep too small" once the
     # headers turn on at wake-up. The operating point's direct Newton run ends in NaN after its 100 iterations, so
     # noopiter goes straight to gmin stepping, which gave the same solution.
-    host = Host(Path("benches/whole.sp").read_text(), cycles, env, "whole", options=["reltol=1e-3", "noopiter"])
+    deck = Path("benches/whole.sp").read_text()
+    if dense:
+        deck += "\n.save " + " ".join(f"v(xtop.xarray.xc{column}.xcell{row}.q)" for column in range(ROWS)
+                                      for row in range(WRITTEN_ROWS, ROWS)) + "\n"
+    host = Host(deck, cycles, env, "whole", options=["reltol=1e-3", "noopiter"])
     mac_rows = {f"act{row}": int(row < WRITTEN_ROWS) for row in range(ROWS)}
 
     def mac_cycle(select, code):
@@ -68,9 +81,9 @@ def main():
         host.pins(pd=0)
         while host.cycle < FIRST_ACTIVE:
             host.step()
-        for row in range(WRITTEN_ROWS):
+        for row in range(written):
             write = idle_pins() | {"we": 1, f"wrow{row}": 1}
-            host.pins(**write | {f"wdata{column}": pattern_bit(column, row) for column in range(ROWS)})
+            host.pins(**write | {f"wdata{column}": bit_of(column, row) for column in range(ROWS)})
             host.step()
         host.pins(**idle_pins())
 
@@ -96,7 +109,7 @@ def main():
                                        f"to={host.setup_time(first + len(selects))}n")
         idd = host.session.scalar("idd")
         stored = host.session.last(*(cell_node(f"v(xtop.xarray.xc{column}.xcell{row}.q)", host.extracted)
-                                     for column in range(ROWS) for row in range(WRITTEN_ROWS)))
+                                     for column in range(ROWS) for row in range(written)))
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -125,7 +138,7 @@ def main():
     print(f"TRIM         {result.code:03b}")
     code_errors = wrong(after)
     bits = [int(value > env["vdd"] / 2) for value in stored]
-    want = [pattern_bit(column, row) for column in range(ROWS) for row in range(WRITTEN_ROWS)]
+    want = [bit_of(column, row) for column in range(ROWS) for row in range(written)]
     bit_errors = sum(bit != wanted for bit, wanted in zip(bits, want))
     print(f"trim_code = {result.code}")
     print(f"errors_before = {result.errors_before}")
