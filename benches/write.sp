@@ -15,7 +15,11 @@ VDD vdd 0 {vdd}
 
 * Trapezoidal integration: over ten mismatch samples at ss, at 1.08 V and 1.0 V, it moved the flip times by
 * 17 ps or less and took seven eighths of Gear's time.
-.option method=trap
+* At reltol 3e-4 the WWL rise and the flips moved by 3 ps or less against 1e-4, in three fifths of the
+* iterations. A 200 ps TSTEP saved little more and let a slow flip at 1.0 V come out 60 ps late.
+* Direct Newton from zero diverges here, so the operating point starts at gmin stepping. Source stepping alone
+* took half its iterations but failed in two of ten samples.
+.option method=trap reltol=3e-4 noopiter
 
 * host inputs, one write cycle at 50 MHz from the clock rise at 1 ns
 Vclk clk_host 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
