@@ -275,6 +275,20 @@ def test_reference_deck_lengthens_to_twice_its_cycles():
         model_main.lengthened(deck.replace("tran 200p", "tran 100p"))
 
 
+def test_slice_moves_the_first_pass_ahead():
+    deck = Path(__file__).parents[1].joinpath("benches/mac.sp").read_text()
+    moved = model_main.earlier(deck)
+    ahead = model_main.EARLIER_NS
+    assert f"VACT0 act0_host 0 pwl(0 0 {182 - ahead}n 0 {182.05 - ahead:g}n {{vdd}}" in moved
+    assert f"from={165 - ahead}n" in moved and f"from={305 - ahead}n to={315 - ahead}n" in moved
+    assert "pulse(0 {vdd} 5n 50p 50p 9.95n 20n)" in moved
+    schedule = model_main.SCHEDULE.split(",")
+    assert schedule.count("-") == model_main.SLICE_IDLE and schedule[-1] == "7"
+    assert model_main.SLICE_NS >= model_main.FIRST_RISE_NS + model_main.PERIOD_NS * len(schedule)
+    with pytest.raises(runs.BlockError):
+        model_main.earlier(deck.replace("VACT", "VROW"))
+
+
 def test_offsets_of_known_copies_in_both_signs():
     found, resolution = fit.offsets(CASES / "model_offsets.txt", 3)
     assert resolution == pytest.approx(2e-3, rel=1e-3)

@@ -4,8 +4,9 @@
 VDD VDD 0 {vdd}
 
 * Trapezoidal integration, as in the mac bench; the model's ss runs (nominal and two samples) were
-* checked with it.
-.option method=trap
+* checked with it. At reltol 3e-4 every copy of an ss sample flipped at the same strobe as at 1e-4, in
+* seven tenths of the iterations; 1e-3 stopped on VBN with "timestep too small".
+.option method=trap reltol=3e-4
 
 * taps and ramp
 * Four comparators sit on each of the seven tap levels of the plan. Each input ramps

@@ -14,24 +14,50 @@ from finmac.host import compose, environment
 from finmac.model import fit, law, runs
 from finmac.waves import WaveError
 
-# The model's slice is the mac bench's first pass: eight cycles to settle, then MAC 0 to 7 from a precharged start.
+# The model's slice is the mac bench's first pass: idle cycles to settle, then MAC 0 to 7 from a precharged start.
 # The bench's over-range cycle and second pass test the column's memory, which the level law has no term for.
-SCHEDULE = "-,-,-,-,-,-,-,-,0,1,2,3,4,5,6,7"
-SLICE_NS = 330
+# The slice keeps two of the bench's eight idle cycles. At ss the MAC 0 level at the third cycle was 0.4 mV below
+# the ninth, the steps of the pass moved by 0.4 mV or less and the smallest by 0.35 mV. That is the time step's own
+# scatter: with four idle cycles single steps moved by up to 0.9 mV.
 REFERENCE_CYCLES = 7
 FIRST_RISE_NS = 5
 PERIOD_NS = 20
+BENCH_IDLE = 8
+SLICE_IDLE = 2
+EARLIER_NS = PERIOD_NS * (BENCH_IDLE - SLICE_IDLE)
+SCHEDULE = ",".join(["-"] * SLICE_IDLE + [str(mac) for mac in range(8)])
+SLICE_NS = FIRST_RISE_NS + PERIOD_NS * (SLICE_IDLE + 8) + 5
 STACKS = 40
 STACKS_PER_VOLTAGE = 4
 COPIES = 28
 SAMPLES = 1000
 
 
+def earlier(text):
+    """The row activations and the measure windows of a mac deck moved EARLIER_NS ahead, idle cycles left out."""
+    def shift(found):
+        time = float(found[2])
+        return f"{found[1]}{time - EARLIER_NS:g}n" if time >= EARLIER_NS else found[0]
+
+    lines, moved = [], 0
+    for line in text.splitlines():
+        if re.match(r"(?i)vact\d+\s", line):
+            line = re.sub(r"(?<![\w.])()(\d+(?:\.\d+)?)n\b", shift, line)
+            moved += 1
+        elif re.match(r"(?i)meas\s", line):
+            line = re.sub(r"\b((?:from|to)=)(\d+(?:\.\d+)?)n\b", shift, line)
+        lines.append(line)
+    if not moved:
+        raise runs.BlockError("benches/mac.sp: no VACT sources to move earlier")
+    return "\n".join(lines) + "\n"
+
+
 def slice_deck(env):
-    """benches/mac.sp as signoff runs it, up to the end of its first pass."""
+    """benches/mac.sp as signoff runs it, its first pass moved EARLIER_NS ahead, up to the end of that pass."""
     text, count = re.subn(r"(?m)^tran 200p \d+n$", f"tran 200p {SLICE_NS}n", Path("benches/mac.sp").read_text())
     if count != 1:
         raise runs.BlockError("benches/mac.sp: no single 'tran 200p ...n' line to end at the first pass")
+    text = earlier(text)
     path = Path(env["folder"]) / "mac.sp"
     try:
         path.write_text(compose(text, env)[0])
