@@ -22,11 +22,6 @@ VDD VDD 0 {vdd}
 .param lev8={vdd*(0.45+0.55*8/8)+0.03*8/8}
 .param amp=10m
 .param freq=20meg
-
-* Trapezoidal integration at steps up to 1 ns, 50 a period: at ss it read within 0.05 fF of itself at 0.5 ns,
-* where Gear's damping read every capacitance about 0.1 % high, in three fifths of Gear's iterations.
-.option method=trap
-
 VPREB preb_host 0 {vdd}
 XDPREB preb_host PREB VDD 0 hostdrv
 
@@ -90,7 +85,7 @@ XREPLICA PREB 0 0 VBN VDD VDD 0 VH VDD 0 replica
 .control
 set num_threads=1
 * stair k (0 = top) holds from 100 ns k + 10 ns; its last period, from 100 ns k + 50 ns, is read
-tran 0.1n 900n 0 1n
+tran 0.1n 900n 0 0.5n
 let w = 2 * pi * 20e6
 let cw = cos(w * time)
 let sw = sin(w * time)
