@@ -15,7 +15,7 @@ VDD vdd 0 {vdd}
 
 * Trapezoidal integration: over ten mismatch samples at ss, at 1.08 V and 1.0 V, it moved the flip times by
 * 17 ps or less and took seven eighths of Gear's time.
-* At reltol 3e-4 the WWL rise and the flips moved by 3 ps or less against 1e-4, in three fifths of the
+* At reltol 3e-4 the WWL rise and the flips moved by 3 ps or less against 1e-4, in seven tenths of the
 * iterations. A 200 ps TSTEP saved little more and let a slow flip at 1.0 V come out 60 ps late.
 * Direct Newton from zero diverges here, so the operating point starts at gmin stepping. Source stepping alone
 * took half its iterations but failed in two of ten samples.
