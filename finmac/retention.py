@@ -21,10 +21,11 @@ def initial_conditions(bit, extracted):
     lines = []
     for column in range(16):
         for row in range(16):
+            # q alone: qb follows through the cell, and every .ic node costs a scan of the matrix at each
+            # operating-point iteration
             q = "{vdd}" if bit(column, row) else "0"
-            qb = "0" if bit(column, row) else "{vdd}"
             cell = f"xfinmac.xarray.xc{column}.xcell{row}"
-            lines.append(f".ic v({cell_node(cell + '.q', extracted)})={q} v({cell_node(cell + '.qb', extracted)})={qb}")
+            lines.append(f".ic v({cell_node(cell + '.q', extracted)})={q}")
     return "\n".join(lines)
 
 
