@@ -179,9 +179,9 @@ Review of the drawn macro
      - wake, retention and whole benches in CI
    * - RV-13: the whole deck at reltol 1e-3 with trapezoidal integration stopped on a denser write pattern
      - low
-     - the whole bench runs Gear at reltol 1e-3 (doc/failures.rst); the run on the denser pattern is not made
-       yet and stands in signoff/pending
-     - a recorded run outside CI (not made yet)
+     - the whole bench runs Gear at reltol 1e-3, which also ran through on a denser pattern (every row written,
+       both values in every column) at tt with 0 errors
+     - make wholedense, a recorded run outside CI at tt (doc/failures.rst)
 
 Review of the read-ground plan
 ------------------------------

@@ -276,3 +276,51 @@ Retention bench: reltol 1e-3 against 1e-4
   At ff the retention bench at reltol 1e-4 read 1.4945 uA (every cell at one) and 1.4962 uA (checkerboard) in
   1,298 s of one core. At 1e-3 it read 1.4929 and 1.4954 uA, with every group within 3 nA of the tight run, in 881 s,
   so the bench now runs at 1e-3.
+
+Whole bench: an operating point of 90 seconds
+  The whole bench spent about 90 s of one core in its operating point at tt. ngspice holds each .ic node by clearing
+  its matrix row at every operating-point iteration, which scans every node of the deck, and the bench set both
+  nodes of all 256 cells (515 .ic nodes among 17,758). The bench now sets q alone, since qb follows through the
+  cell, and skips the direct Newton run (noopiter), which ended in NaN after 100 iterations, for gmin stepping,
+  which gave the same solution at every printed node. As a .nodeset the cells started at their metastable point
+  (0.55 V), so the preset stays an .ic. The retention runner now sets q alone as well: 668 s against 880 s at ff,
+  with the same currents to 0.1 nA.
+
+Write bench: operating point from source stepping alone
+  With the direct Newton run skipped and gmin stepping switched off (gminsteps=0), the write bench's operating point
+  took half the iterations of gmin stepping, but source stepping alone failed in 2 of 10 ss samples at 1.08 V. The
+  bench now skips only the direct run (noopiter), which always diverged from zero, and keeps gmin stepping. At
+  reltol 3e-4 against 1e-4 the wordline rise moved by 9 ps or less on 20 samples, so the bench runs at 3e-4.
+
+Model code errors above 1 % at ss and sf
+  Before the trim search centred the levels, ss mismatch sample 1 gave 1.65 % code errors after trim and sf sample 1
+  gave 1.94 % (offset sigma 5.5 mV, read-current sigma 4.1 %). Recomputed from the same block runs with the present
+  search, they give 0.048 % and 0.045 %.
+
+Faster settings that did not hold
+  - trtol 25 (default 7) took the mac bench at ss from 8,464 to 4,955 time points but moved the levels by up to
+    15 mV and the smallest step from 65.71 to 62.47 mV. In the wake bench it moved the first window's settling from
+    172.7 to 191.4 ns. Both benches keep the default.
+  - A 500 ps TSTEP in the wake bench saved 5 % of its time points and moved the settling from 172.4 to 174.9 ns.
+  - itl4 40 left the mac and trim benches' time points unchanged: their rejected points (about a quarter) fail on
+    truncation error, not on Newton.
+  - One host driver for the mac bench's rows 7 to 15 moved the smallest step from 65.71 to 64.90 mV at ss and was
+    not kept. In the wake bench one driver holds the sixteen idle row inputs, through 10 ohm wires, with every
+    figure within 0.4 ns and 0.0003 VDD.
+  - In the trim bench at ss a 1 ns maximum step stopped with "timestep too small" at 187.5 ns and moved VBOT by
+    7 mV, and trtol 14 stopped the same way at 95.8 ns. A 400 ps maximum step and vntol 1e-5 saved nothing. The
+    warm-up stays at eight cycles, since VBOT still falls by about 1 mV a cycle there.
+  - reltol 1e-3 in the write bench moved the wordline rise by 85 ps. reltol 1e-3 in the model's offset deck
+    stopped with "timestep too small"; at 3e-4 every copy of one sample flipped at the same strobe as at 1e-4, and
+    three of another moved by one 1.9 mV ramp step. reltol 3e-4 in the model's reference deck moved the window by
+    52 ps and the held level by 10 mV at ss, so that deck stays at 1e-4.
+  - The model's capacitance deck under trapezoidal integration at 1 ns read the top stair at ff as 452 fF with the
+    mux side above the whole path, and under Gear at 1 ns it read 0.3 % high, so it stays on Gear at 0.5 ns.
+  - The model's slice now keeps two of the mac bench's eight idle cycles: the steps moved by 0.35 mV or less at ss.
+
+Whole bench on a denser write pattern
+  The whole bench was run once outside CI on a second pattern (make wholedense): every row written, the bench's own
+  pattern in rows 0 to 6 and a checkerboard in rows 7 to 15, so every column holds both values. Under Gear at
+  reltol 1e-3 it ran through at tt with 0 bit errors over 256 cells, 0 code errors at TRIM 011b and 587.5 uW, on the
+  circuit with the centring trim search and before the bench's operating-point changes. The setting is kept; the
+  other corners were not run on that pattern.
