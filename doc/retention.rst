@@ -56,6 +56,7 @@ the taps and the precharged converter inputs, where their gates now leak into un
 reference and mux groups rather than here.
 
 Reference: the replica's copy of the column path. The preamp tails in it (and in every preamp) are stacked with a
-short device, so a long tail with VDD across it no longer leaks about 10 nA.
+short switch, so a long tail with VDD across it no longer leaks about 10 nA. The switch takes ON, the complement of
+OFF on the always-on supply, since on the flash's own gated supply it stayed partly on and cost about 10 nA more.
 
 Attempts recorded in doc/failures.rst give the figure after each step.

@@ -93,8 +93,9 @@ bash .ci/run        # the tests: installs what it needs, then make check (pytest
 
 `make check` runs the same tests on a machine that has everything installed. Single benches run through
 `signoff sim`: `make typ VDD=1.2 TEMP=27`, `make mc CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff TEMP=85`,
-`make wake`, `make layout extract pex`, `make model`, `make logic` and `make writesweep`. The whole bench takes
-about 11 minutes of one core, so `make typ` is slow. The plot scripts in tools/ need matplotlib.
+`make wake`, `make layout extract pex`, `make model`, `make logic`, `make writesweep` and `make wholedense` (the whole
+bench on a denser write pattern, run outside CI). The whole bench takes about 15 minutes of one core, so `make typ`
+is slow. The plot scripts in tools/ need matplotlib.
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, so the design is not
@@ -142,7 +143,9 @@ Benches use TSTEP 200 ps (50 ps for write and nbl) with the step left to the sim
 solver, rshunt=1e12 and reltol 1e-4. The mac, write and wake decks and the model's slice, reference and offset runs
 use trapezoidal integration, each checked against Gear (doc/failures.rst); the rest keep Gear. The whole bench went
 back to Gear when trapezoidal integration stopped at tt with the gated supplies in place.
-The host-stepped trim and whole benches run at reltol 1e-3, since they judge codes, not levels.
+The host-stepped trim and whole benches and the retention bench run at reltol 1e-3, since they judge codes and DC
+currents, not levels; the write bench and the model's offset deck run at 3e-4. Each relaxed setting was compared
+with a run at 1e-4 (doc/failures.rst).
 
 Run time of each bench in the last CI run (commit 5a2ce6f, 8 cores; seconds from a run's deck to its last log
 line, summed over its runs, by tools/bench_times.py): whole 3666 s over 5 runs, write 3629 s over 400, model 3548 s
