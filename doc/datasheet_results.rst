@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from a signoff run's table; edit the generator, not this file.
 
-Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in build/signoff/finmac/spec/table.md).
+Run: CI, bash .ci/run on a clean clone of commit e563bf7 (later commits change documents and the CPU-time line of .ci/run only).
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +23,15 @@ Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in b
      - met on the schematic (stretch)
    * - NBL undershoot of the low write bitline
      - at least -250, at most -100
-     - -132.69 mV (range -167.44 to -132.69, worst at sf)
+     - -129.44 mV (range -162.75 to -129.44, worst at sf)
      - met on the schematic
    * - Minimum spacing between adjacent MAC levels
      - at least 50
-     - 65.33 mV (range 65.33 to 87.59, worst at ss)
+     - 65.71 mV (range 65.71 to 84.56, worst at ss)
      - met on the schematic
    * - MAC-and-convert cycle
      - at most 20
-     - 12.032 ns (range 10.897 to 12.032, worst at ss)
+     - 12.209 ns (range 11.007 to 12.209, worst at ss)
      - met on the schematic
    * - Code errors for MAC 0 to 7 after trim (extracted column, schematic converters)
      - at most 0
@@ -39,7 +39,7 @@ Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in b
      - met on the schematic
    * - Power-down release to the ladder within 10 mV
      - at most 200
-     - 178.6 ns (range 114.4 to 178.6, worst at ss)
+     - 186.4 ns (range 115.3 to 186.4, worst at ss)
      - met on the schematic
    * - Retained bits lost across power-down and wake-up
      - at most 0
@@ -47,11 +47,11 @@ Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in b
      - met on the schematic
    * - Retention current in power-down
      - at most 1.5
-     - 3.3868 uA at ff
-     - missed on the schematic
+     - 1.4954 uA at ff
+     - met on the schematic
    * - Active power at 50 MHz
      - at most 600
-     - 577.6 uW at tt
+     - 586.3 uW at tt
      - met on the schematic
    * - Whole circuit at typical: pattern and MAC code errors after trim
      - at most 0
@@ -67,15 +67,15 @@ Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in b
      - met on the schematic
    * - Model minimum level spacing against the transistors'
      - at most 10
-     - 3.097 % (range 0.056 to 3.097, worst at ss)
+     - 4.734 % (range 0.07 to 4.734, worst at ss)
      - met on the schematic
    * - Model code errors after trim, 1,000 mismatch samples
      - at most 1
-     - 0.7758 % (range 0 to 0.7758, worst at ss sample 2)
+     - 0.3406 % (range 0.0016 to 0.3406, worst at ss sample 2)
      - met on the schematic
    * - Model code errors before trim (stretch)
      - at most 5
-     - 0.8281 % (range 0 to 0.8281, worst at ss sample 2)
+     - 2.5266 % (range 0 to 2.5266, worst at sf sample 1)
      - met on the schematic (stretch)
    * - Self-checking sequencer bench failures (Icarus and Verilator)
      - at most 0
@@ -97,3 +97,7 @@ Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in b
      - at least 0
      - 0.129 ns at tt
      - met
+   * - Lowest stored one during wake-up, sparse and dense columns, as a fraction of VDD
+     - at least 0.8
+     - 0.87241 (range 0.87241 to 0.91037, worst at ff)
+     - met on the schematic

@@ -324,3 +324,9 @@ Whole bench on a denser write pattern
   reltol 1e-3 it ran through at tt with 0 bit errors over 256 cells, 0 code errors at TRIM 011b and 587.5 uW, on the
   circuit with the centring trim search and before the bench's operating-point changes. The setting is kept; the
   other corners were not run on that pattern.
+
+CI script: the CPU-time line
+  The clean-clone run of e563bf7 reached SIGNOFF PASS for both configurations and then exited with 1 at its last
+  step. The script read the CPU times with bash's read from a record without a final newline, and read returns 1 at
+  the end of its input, which set -e turned into the exit. A Python step now reads the record; on that run's record
+  it printed 425.5 CPU-minutes and exited with 0.

@@ -20,19 +20,19 @@ Group table
 
 Currents in uA at ff, 1.32 V, 85 C. "Before" is the circuit of the previous release (read stacks to VSS, no
 headers), run once outside CI in this bench with its supplies split the same way; "after" is the current circuit
-with the extracted column, from ``signoff sim signoff/finmac.toml retention --corner ff``.
+with the extracted column, from the clean-clone CI run of commit e563bf7 (``bash .ci/run``, reltol 1e-3).
 
 ==============================================  =============  =============  ============  ============
 Group                                           before, ones   before, check  after, ones   after, check
 ==============================================  =============  =============  ============  ============
-cells (VDDC)                                    1.934          1.107          0.278         0.278
-column drivers, precharge, footers (VDDP)       0.442          0.431          0.428         0.429
+cells (VDDC)                                    1.934          1.107          0.279         0.279
+column drivers, precharge, footers (VDDP)       0.442          0.431          0.425         0.428
 wordline drivers, mux decode and ctrl (VDD)     0.628          0.628          0.296         0.296
-muxes and converter-input precharge (VDDM)      0.112          0.111          0.014         0.015
+muxes and converter-input precharge (VDDM)      0.112          0.111          0.014         0.014
 converters and trimdacs (VDDQ)                  0.636          0.636          0.040         0.040
-reference: replica, buffer, ladder (VDDR)       0.379          0.379          0.236         0.236
+reference: replica, buffer, ladder (VDDR)       0.379          0.379          0.239         0.239
 sequencer                                       0.200          0.200          0.200         0.200
-total                                           4.332          3.493          1.492         1.494
+total                                           4.332          3.493          1.493         1.495
 ==============================================  =============  =============  ============  ============
 
 Where the current went

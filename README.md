@@ -41,32 +41,33 @@ of the bench is a schematic; every bench that holds the column simulates its ext
 
 <!-- results: written by tools/results_table.py -->
 
-Run: CI, bash .ci/run on a clean clone of commit 5a2ce6f (per-corner values in build/signoff/finmac/spec/table.md).
+Run: CI, bash .ci/run on a clean clone of commit e563bf7 (later commits change documents and the CPU-time line of .ci/run only).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Write failures, 200 mismatch samples, ss 1.08 V -40 C, 2 ns WWL | at most 0 | 0 at ss sample 1 | met on the schematic |
 | Unselected cells upset in the written column, same samples | at most 0 | 0 at ss sample 1 | met on the schematic |
 | Write failures at 1.0 V (stretch) | at most 0 | 0 at ss vdd=1.0 sample 1 | met on the schematic (stretch) |
-| NBL undershoot of the low write bitline | at least -250, at most -100 | -132.69 mV (range -167.44 to -132.69, worst at sf) | met on the schematic |
-| Minimum spacing between adjacent MAC levels | at least 50 | 65.33 mV (range 65.33 to 87.59, worst at ss) | met on the schematic |
-| MAC-and-convert cycle | at most 20 | 12.032 ns (range 10.897 to 12.032, worst at ss) | met on the schematic |
+| NBL undershoot of the low write bitline | at least -250, at most -100 | -129.44 mV (range -162.75 to -129.44, worst at sf) | met on the schematic |
+| Minimum spacing between adjacent MAC levels | at least 50 | 65.71 mV (range 65.71 to 84.56, worst at ss) | met on the schematic |
+| MAC-and-convert cycle | at most 20 | 12.209 ns (range 11.007 to 12.209, worst at ss) | met on the schematic |
 | Code errors for MAC 0 to 7 after trim (extracted column, schematic converters) | at most 0 | 0 at tt | met on the schematic |
-| Power-down release to the ladder within 10 mV | at most 200 | 178.6 ns (range 114.4 to 178.6, worst at ss) | met on the schematic |
+| Power-down release to the ladder within 10 mV | at most 200 | 186.4 ns (range 115.3 to 186.4, worst at ss) | met on the schematic |
 | Retained bits lost across power-down and wake-up | at most 0 | 0 at tt | met on the schematic |
-| Retention current in power-down | at most 1.5 | 1.4936 uA at ff (checkerboard; clean-clone run of bf4ddfd) | met, extracted column |
-| Active power at 50 MHz | at most 600 | 577.6 uW at tt | met on the schematic |
+| Retention current in power-down | at most 1.5 | 1.4954 uA at ff | met on the schematic |
+| Active power at 50 MHz | at most 600 | 586.3 uW at tt | met on the schematic |
 | Whole circuit at typical: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Whole circuit at every corner: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Phase margin of the replica buffer loop with its ladder load | at least 45 | 64.27 deg (range 64.27 to 74.413, worst at ff) | met on the schematic |
-| Model minimum level spacing against the transistors' | at most 10 | 3.097 % (range 0.056 to 3.097, worst at ss) | met on the schematic |
-| Model code errors after trim, 1,000 mismatch samples | at most 1 | 0.7758 % (range 0 to 0.7758, worst at ss sample 2) | met on the schematic |
-| Model code errors before trim (stretch) | at most 5 | 0.8281 % (range 0 to 0.8281, worst at ss sample 2) | met on the schematic (stretch) |
+| Model minimum level spacing against the transistors' | at most 10 | 4.734 % (range 0.07 to 4.734, worst at ss) | met on the schematic |
+| Model code errors after trim, 1,000 mismatch samples | at most 1 | 0.3406 % (range 0.0016 to 0.3406, worst at ss sample 2) | met on the schematic |
+| Model code errors before trim (stretch) | at most 5 | 2.5266 % (range 0 to 2.5266, worst at sf sample 1) | met on the schematic (stretch) |
 | Self-checking sequencer bench failures (Icarus and Verilator) | at most 0 | 0 at tt | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 at tt | met |
 | Routing violations of the sequencer (OpenROAD, sg13g2_stdcell) | at most 0 | 0 at tt | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 4.428 ns at tt | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.129 ns at tt | met |
+| Lowest stored one during wake-up, sparse and dense columns, as a fraction of VDD | at least 0.8 | 0.87241 (range 0.87241 to 0.91037, worst at ff) | met on the schematic |
 
 <!-- end of results -->
 
@@ -147,11 +148,15 @@ The host-stepped trim and whole benches and the retention bench run at reltol 1e
 currents, not levels; the write bench and the model's offset deck run at 3e-4. Each relaxed setting was compared
 with a run at 1e-4 (doc/failures.rst).
 
-Run time of each bench in the last CI run (commit 5a2ce6f, 8 cores; seconds from a run's deck to its last log
-line, summed over its runs, by tools/bench_times.py): whole 3666 s over 5 runs, write 3629 s over 400, model 3548 s
-over 15 (a nominal model run holds two ngspice runs at a time), wake 3368 s over 5, mac 2020 s over 5, trim 784 s
-over 5, retention 194 s, nbl 51 s, flow 43 s, buffer 16 s, logic 7 s. The spec check took 2268 s and the four
-planted faults 689 s, and .ci/run took 49.7 minutes in all, within the 60 minutes the project allows (the aim is 30).
+Run time of each bench in the last CI run (commit e563bf7, a clean clone on 8 cores; seconds from a run's deck to its
+last log line, summed over its runs, by tools/bench_times.py): whole 7720 s over 5 runs, wake 4062 s over 5, write
+3217 s over 400, model 2836 s over 15, mac 2252 s over 5, trim 1468 s over 5, retention 500 s, nbl 61 s (and 61 s in
+column.toml), flow 57 s, buffer 17 s, logic 8 s. The planted faults took 1,502 s of wall time (the whole bench once
+at tt, 1,500 s, and the trim bench at five corners, 1,724 s). .ci/run took 4,705 s of wall time and 425.5
+CPU-minutes (user plus system, from bash's times), against the 200 that a machine of two cores needs to finish in
+120 minutes, so the budget is not met and stands in signoff/pending. That run stopped with exit code 1 at its
+CPU-time line, after SIGNOFF PASS for both configurations; the line is fixed, and the fix was run on that run's
+times record, not in a new full run.
 
 ## Layout of the project
 
