@@ -170,8 +170,9 @@ Review of the drawn macro
      - nbl bench undershoot at five corners; write sweep with the boost on and off
    * - RV-11: CI took 446 CPU-minutes, over what a machine of two cores can run in 120 minutes
      - medium
-     - shorter transients, fewer saved nodes and each planted fault aimed at a short bench; .ci/run prints its
-       CPU total
+     - relaxed tolerances and lighter operating points where a tight run agreed, the replica fault on the trim
+       bench alone; .ci/run prints its CPU total. Not met: the clean-clone run of e563bf7 took 425.5 CPU-minutes,
+       and the row stands in signoff/pending
      - .ci/run's CPU total, recorded in the README
    * - RV-12: wake.sp, retention.sp and whole.sp included the standard cells by a fixed kit path
      - low
