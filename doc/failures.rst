@@ -330,3 +330,11 @@ CI script: the CPU-time line
   step. The script read the CPU times with bash's read from a record without a final newline, and read returns 1 at
   the end of its input, which set -e turned into the exit. A Python step now reads the record; on that run's record
   it printed 425.5 CPU-minutes and exited with 0.
+
+Reference ladder: a longer top segment, not made
+  Lengthening the ladder's top segment by 0.3 kOhm would have put the taps within 9 mV of the middle of the model's
+  levels at ss and ff, and cut the model's code errors in the ss sample from 1.65 % to 0.63 %. The mac bench did
+  not agree: the model's levels sat 6 mV (ss) to 20 mV (ff) below the slice's, so at ff the slice's levels were
+  already 17 mV high against their taps, and lower taps would have cut its smallest margin below 10 mV. The ladder
+  was left as it was and the trim search was changed instead. The model's level offset against the slice is not
+  yet explained.

@@ -2,9 +2,10 @@
 
 TRIM moves all seven thresholds together by 1/8 of a step per code, with 100b (4) at the centre. A code above its
 MAC value means the levels sit too low, so the search lowers TRIM, and a code below means they sit too high. The
-search converts MAC 0 to 7 once at the centre code. If every code is right, it converts MAC 0 to 7 again two codes
-either side, and where exactly one of those passes fails it keeps the code one step from the centre towards the
-other, since the levels then sit nearer one side of their taps. If any code is wrong and all wrong codes err the same
+search converts MAC 0 to 7 once at the centre code. If every code is right, it converts half of them again two codes
+either side (the odd values, whose levels rise towards the tap above, at the lower code, and the even ones, which fall
+towards the tap below, at the higher), and where exactly one of those probes fails it keeps the code one step from the
+centre towards the other, since the levels then sit nearer one side of their taps. If any code is wrong and all wrong codes err the same
 way, it halves the interval between the centre and the end of the range in that direction, converting only the
 lowest and the highest of the wrong MAC values, and keeps the code nearest the centre that reads them right. Where no
 code in range does, it takes the end of the range. It never spends more than its budget.
