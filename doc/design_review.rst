@@ -28,16 +28,16 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
      - nbl bench undershoot_mv at five corners
    * - DR-4: CSEL 0 to 3 leaves half of each converter's comparators unexercised
      - medium
-     - the whole bench converts CSEL 0 to 7 at the trim code (the search's first pass where it keeps the centre
-       code, else a pass of CSEL 0, 7, 1, 2, 3), so every MAC value passes through both converters and every
-       select bit toggles
+     - the whole bench converts CSEL 0, 7, 1, 2, 3 at the trim code (the search's first pass where it keeps the
+       centre code, else a pass after the search), so every MAC value passes through both converters, every
+       comparator of both fires and stays quiet, and every select bit toggles
      - whole bench codes at five corners; planted fault flashb_tap (flash B's fifth comparator on TAP4), which
        the whole bench at tt catches (converter B read MAC 4 as 5 on a patched copy)
    * - DR-5: span errors (buffer offset, pedestal, load mismatch, bow) survive the common trim
      - high
      - buffer offset budget, dummy on the sample switch, the replica load built from the column path's own cells
      - trim bench errors_before and errors_after; the model's span and bow terms and its code errors over 1,000
-       samples at five corners; planted fault replica_read_length, caught by the trim bench at five corners
+       samples at five corners; planted fault replica_read_length, caught by the trim bench at tt (codes_after_trim_typ)
    * - DR-6: EN rose only on a PD falling edge, so a reset with PD low never raised READY
      - high
      - EN follows the synchronised PD level after reset, and the READY counter restarts at every rise of EN

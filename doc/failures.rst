@@ -338,3 +338,20 @@ Reference ladder: a longer top segment, not made
   already 17 mV high against their taps, and lower taps would have cut its smallest margin below 10 mV. The ladder
   was left as it was and the trim search was changed instead. The model's level offset against the slice is not
   yet explained.
+
+CI time: what a bench costs, and a tolerance that did not hold
+  The CPU budget was missed a second time (425.5 CPU-minutes on the last full run). A profile of the whole bench at
+  tt, outside CI, gave 8,854 time points and 42,299 Newton iterations, with 91 % of the time in device evaluation
+  (35 ms an iteration for about 3,900 devices). Each 20 ns cycle took 30 s when idle and 45 to 60 s when it
+  converted or wrote, so the run scales with its cycle count. The mac slice at tt took 12,103 time points (3,170
+  rejected) and 49,008 iterations, with about 350 accepted points in every cycle, idle or active, 160 of them in the
+  5 ns after the CLK rise. abstol 1e-10 and 1e-9 changed the iterations by under 2 %. chgtol 1e-13 cut the time
+  points of the first thirteen mac cycles from 6,178 to 2,463 and the time by half, but moved the level of MAC 3 by
+  9.9 mV and VBOT by 11.4 mV at tt, so the default stays.
+
+  What is left is the cycle count. The wake bench's 270 ns settling windows, and the twelve cycles before the whole
+  bench's first MAC (READY after nine clocks), follow the ladder's wake-up. At tt VBOT stays near VDD until about
+  120 ns, while the buffer's output gate climbs 0.5 V through its 0.6 pF Miller capacitor on the first stage's
+  current, and it reaches its level at about 185 ns. A faster start-up that adds no power-down current was not
+  designed in this pass. The replica fault now reruns the trim bench at tt alone, and the whole bench's centre pass
+  of the trim search takes five cycles on both converters in place of eight on converter A.

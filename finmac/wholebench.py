@@ -1,9 +1,12 @@
 """The whole bench: wake-up with writes, MAC cycles on both converters, the trim search, and the pattern read back.
 
 Column c (0 to 7) holds c ones in rows 0 to 6 and column 8 + c holds 7 - c, so with rows 0 to 6 active converter A
-reads MAC CSEL and converter B reads 7 - CSEL. Where the trim search keeps the centre code, its first pass (CSEL 0 to
-7 at that code) is the conversion after trim; otherwise a pass at the chosen code follows, in the CSEL order 0, 7, 1,
-2, 3, which sends every MAC value through both converters and toggles every select bit.
+reads MAC CSEL and converter B reads 7 - CSEL. A pass over every MAC value is five cycles, CSEL 0, 7, 1, 2, 3: it
+sends every MAC value through both converters, makes every comparator of both fire and stay quiet, and toggles every
+select bit. The trim search's first pass at the centre code is such a pass, and it hands the search converter A's
+code for MAC 0, 1, 2, 3 and 7 and converter B's for MAC 4, 5 and 6, since the one TRIM code serves both converters.
+Its other conversions ask for a few MAC values at a time and are read on converter A. Where the search keeps the
+centre code, its first pass is the conversion after trim; otherwise a pass at the chosen code follows.
 """
 import sys
 from pathlib import Path
@@ -69,6 +72,13 @@ def main(argv=sys.argv[1:]):
     conversions = []
 
     def convert(code, macs):
+        if sorted(macs) == list(trim.CODES):
+            pairs = [mac_cycle(select, code) for select in SELECTS]
+            conversions.append((code, list(SELECTS), pairs, host.cycle - len(SELECTS)))
+            read = {select: a for select, (a, _) in zip(SELECTS, pairs)}
+            for select, (_, b) in zip(SELECTS, pairs):
+                read.setdefault(7 - select, b)
+            return [read[mac] for mac in macs]
         pairs = [mac_cycle(mac, code) for mac in macs]
         conversions.append((code, list(macs), pairs, host.cycle - len(macs)))
         return [a for a, _ in pairs]
@@ -98,8 +108,7 @@ def main(argv=sys.argv[1:]):
         result = trim.search(convert)
         reused = result.kept_first_pass
         if reused:
-            # Those eight cycles are the conversions after trim: A reads every MAC value and B reads 7 - CSEL, and
-            # CSEL 0 to 7 toggles every select bit.
+            # Those five cycles (CSEL 0, 7, 1, 2, 3 at the centre code) are the conversions after trim.
             _, selects, after, first = conversions[0]
         else:
             first = host.cycle
@@ -122,7 +131,8 @@ def main(argv=sys.argv[1:]):
         return sum((a != want_a) + (b != want_b) for (want_a, want_b), (a, b) in zip(expected, codes))
 
     for code, macs, codes in result.trail:
-        print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))} on converter A")
+        where = "on converter A" if sorted(macs) != list(trim.CODES) else "(MAC 4, 5 and 6 on converter B)"
+        print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))} {where}")
     source = "the search's first pass, at the code it kept" if reused else "a pass after the search"
     print(f"codes after trim (TRIM {result.code}, {source}): CSEL {' '.join(map(str, selects))} read "
           + "  ".join(f"A{a}/B{b}" for a, b in after))
