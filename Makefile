@@ -6,7 +6,7 @@ VDD ?=
 TEMP ?=
 AT_FLAG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl typ mc trim wake model writesweep wholedense test signoff check clean
+.PHONY: all rtl typ mc trim wake model writesweep writemargin wholedense test signoff check clean
 
 all: rtl
 
@@ -49,6 +49,14 @@ wake: rtl
 writesweep:
 	python3 tools/write_sweep.py --samples $(SAMPLES) --out build/writesweep
 	python3 -m tools.plot_write_sweep build/writesweep/write_sweep.csv --out doc/write_sweep.png
+
+# Highest offset on NEG at which every sample still writes, boost on and off, at ss, 1.08 V, -40 C. The offset
+# source sits in a patched copy of the project under build/writemargin, never in the product's nbl.
+MARGIN_SAMPLES ?= 40
+
+writemargin: rtl layout
+	python3 -m tools.write_margin --samples $(MARGIN_SAMPLES) --jobs $(JOBS) --out build/writemargin
+	python3 -m tools.plot_write_margin build/writemargin/write_margin.csv --out doc/write_margin.png
 
 # the error and noise model, fitted from its own block runs at one corner, nominal and two mismatch samples
 model: rtl

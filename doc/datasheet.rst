@@ -107,6 +107,52 @@ at that corner. The column is the extracted layout in every bench that holds it,
 
 .. include:: datasheet_results.rst
 
+Write margin
+------------
+
+The write margin is the highest offset above VSS on the source of the ground switch (XMGND in the nbl) at which
+every mismatch sample still writes, with write failures and upsets both 0. The offset lifts NEG, and with it the
+low write bitline, for as long as the switch is on, so it stands for a weaker pull-down or a stronger cell. The
+margin is taken over 40 mismatch samples, while the write rows above bind the write itself at 200.
+
+``make writemargin JOBS=3`` (tools/write_margin.py) measures it on a copy of the project in build/writemargin. In
+the copy, XMGND's source moves from VSS to a global node, which a source added to the copy's write bench holds at
+the offset, and the product's nbl is left as it is. The drawn column has no such node, so the sweep runs on the
+schematic column. Every run reads NEG back before the clock, and the tool stops unless NEG sits at the offset.
+For the boost on and off in turn, the tool bisects the nominal sample's edge, steps the 40 samples up by 25 mV from
+just below it and then halves the last step down to 5 mV or less. Each point is one run of
+
+.. code-block:: text
+
+   signoff sim signoff/finmac.toml write --corner ss --schematic --at vdd=1.08 --at temp=-40 \
+     --at boost=B --at negoffset=X --samples 40 -j 3
+
+in the copy. The sweep was 416 runs and took 4,246 CPU-seconds (71 minutes).
+
+Schematic column, ss, 1.08 V, -40 C, 40 mismatch samples:
+
+=====  ===========  =============  =========================  ============
+Boost  Margin (mV)  Fails at (mV)  Failing samples there      Nominal (mV)
+=====  ===========  =============  =========================  ============
+on     144          147            2 of 40 (samples 7, 24)    168
+off    144          147            2 of 40 (samples 7, 24)    168
+=====  ===========  =============  =========================  ============
+
+Nominal is the highest offset at which the nominal sample writes (it fails at 172 mV).
+
+The boost adds no margin. In all 416 runs a written cell either flipped within 1.0 ns of WWL rising, before NGND
+opened the ground switch, or never flipped. Once the switch opens, NEG floats, and a cell that has not yet flipped
+pulls it and the low bitline back up, so BST's step about 0.35 ns later cannot take the bitline below ground. The
+slowest cell that wrote (sample 7 at 144 mV with the boost) flipped 1.00 ns after WWL rose. The boost can only
+widen the margin once NGND opens earlier. Note that with the boost disabled the bench adds a host driver, which
+shifts the mismatch draws a little, so the two sets are not exactly the same samples, although the same two
+fail first.
+
+The failing samples against the offset (left), and the flip time of the nominal sample and of the slowest of the
+40 samples wherever every cell wrote (right), from the same run of ``make writemargin`` on the schematic column.
+
+.. image:: write_margin.png
+
 Plots
 -----
 
@@ -122,9 +168,9 @@ nbl bench of the CI run (extracted column), made by ``python3 -m tools.plot_wave
 .. image:: nbl_write.png
 
 The write flip time against supply with the boost and with it disabled, at ss and -40 C over 20 mismatch samples a
-point (schematic column), from ``make writesweep``. The cell flips 0.10 to 0.31 ns after the wordline rises, before
-NGND opens the ground switch, so the boost only serves a cell that is still unflipped about 1 ns into the pulse,
-and none of the 160 samples was. The table is in the write sweep document.
+point (schematic column), from ``make writesweep``. The cell flips 0.10 to 0.31 ns after the wordline rises, well
+before NGND opens the ground switch about 1 ns into the pulse, and none of the 160 samples failed. The write margin
+above shows that the boost does not rescue a slower cell either. The table is in the write sweep document.
 
 .. image:: write_sweep.png
 

@@ -43,8 +43,9 @@ What the assist buys
 Nothing, at these supplies. The cell flips 0.10 to 0.31 ns after WWL rises, well before NGND opens the ground
 switch, so the boost arrives at a cell that has already flipped, and the nominal figures are the same with it and
 without it. The sample figures differ a little only because the host driver added for ``boost=0`` shifts the
-mismatch draws, so the two sets are different samples and not the same samples twice. The boost is a reserve for a
-cell that is still unflipped about 1 ns into the pulse, and none of the 160 samples came near that.
+mismatch draws, so the two sets are different samples and not the same samples twice. None of the 160 samples came
+near a cell that is still unflipped about 1 ns into the pulse, and the write margin in the datasheet shows that the
+boost does not rescue such a cell either.
 
 Below the supply range the picture holds as far as the testbench reaches. At 0.9 V the nominal cell flips in
 0.40 ns, with a 3.8 ns wordline, with the boost and without it. At 0.8 V ctrl's wordline does not end within the
