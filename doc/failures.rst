@@ -355,3 +355,9 @@ CI time: what a bench costs, and a tolerance that did not hold
   current, and it reaches its level at about 185 ns. A faster start-up that adds no power-down current was not
   designed in this pass. The replica fault now reruns the trim bench at tt alone, and the whole bench's centre pass
   of the trim search takes five cycles on both converters in place of eight on converter A.
+
+  The buffer was tried on the sequencer's EN, a clock before ctrl's ENA, as the footers are. In the wake bench at ss
+  the first window then settled in 174.3 ns against 172.4 ns, because at ss VBOT is not held back by the buffer's
+  start: it rises from 0.24 V to about 0.72 V within 30 ns of the first sample and then loses about half of
+  its error each cycle on its way to 0.60 V, where the hold capacitor alone would leave a quarter. The buffer stays
+  on ENA.
