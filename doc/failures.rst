@@ -338,3 +338,20 @@ Reference ladder: a longer top segment, not made
   already 17 mV high against their taps, and lower taps would have cut its smallest margin below 10 mV. The ladder
   was left as it was and the trim search was changed instead. The model's level offset against the slice is not
   yet explained.
+
+ctrl: NGND 0.25 ns after WWL, not made
+  The review asked for NGND to fall once the low write bitline is at ground, 0.2 to 0.3 ns after WWL rises, with BST
+  0.1 to 0.2 ns later, so that the boost would help a weak cell while it flips. The low bitline is not at ground
+  that early. The cell's pull-up still drives it, and at 0.25 ns it sits 54 to 90 mV above ground at ss and sf (the
+  write-0 column still 63 to 70 mV at 0.4 ns). Once the ground switch opens, that current charges the floating NEG,
+  and the boost couples only about 0.2 ns after BST, through the nbl's own buffer. We drove NGND and BST in the nbl
+  bench from ideal sources at set delays after WWL (at the present timing they gave the bench's undershoot within
+  3 mV). At 0.25 and 0.40 ns the low bitline rose to about 250 mV before the boost, and the undershoot of the
+  write-0 column was -11 mV at ss, -9 mV at sf, -64 mV at tt and -93 mV at ff against the row's -100 mV (fs gave
+  -134 mV). The write got worse as well. In a copy of the write bench with the same sources, 5 of 200 samples at ss
+  1.0 V did not flip (none at the present timing), and the slowest flip at 1.08 V took 0.99 ns against 0.53 ns. NGND
+  needs about 0.5 ns after WWL at ss and sf for -120 mV, which is after the flips. A ctrl built for the timing (NGND
+  from WEN through XBSD) gave NGND 0.24 to 0.37 ns after WWL and -53 mV at sf. Note also that T15 is the slow edge
+  of an RC stage, so taking XNGA's input off it shortened the wordline by 0.14 ns at ss. The timing was left as it
+  was. A boost that serves a flipping cell needs a change in the nbl (a larger or faster boost that couples as the
+  switch opens), not in ctrl.
