@@ -166,8 +166,12 @@ Review of the drawn macro
    * - RV-10: NGND opens about 0.6 ns after WWL rises (1 ns at ss), after a weak cell has flipped, so the boost
        decides no write
      - medium
-     - not changed; listed in signoff/pending
-     - nbl bench undershoot at five corners; write sweep with the boost on and off
+     - not changed: NGND at 0.25 ns and BST at 0.40 ns after WWL, from ideal sources in scratch copies of the nbl
+       and write benches, broke the undershoot row at four corners and left 5 of 200 samples unwritten at ss,
+       1.0 V, because the cell charges the floating NEG before the boost couples; the fix belongs in the nbl and
+       stays in signoff/pending. The write margin is 144 mV with the boost and without it (make writemargin)
+     - nbl bench undershoot at five corners; write sweep with the boost on and off; make writemargin (schematic
+       column, 40 samples at ss, 1.08 V, -40 C)
    * - RV-11: CI took 446 CPU-minutes, over what a machine of two cores can run in 120 minutes
      - medium
      - relaxed tolerances and lighter operating points where a tight run agreed, the replica fault on the trim
