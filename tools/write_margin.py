@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tools.write_sweep import FIGURE
+from tools.write_sweep import WRITE_FIGURES, log_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ("build/rtl", "build/kit", "build/layout")
@@ -67,14 +67,7 @@ def read_runs(folder, samples, offset):
         raise SystemExit(f"error: {folder} holds {len(logs)} runs, not {max(samples, 1)}")
     runs = []
     for log in logs:
-        figures = {}
-        for name, value in FIGURE.findall(log.read_text(errors="replace")):
-            try:
-                figures.setdefault(name, []).append(float(value))
-            except ValueError:
-                pass
-        if not all(name in figures for name in ("wwl_ns", "flip_ns", "failures", "upsets", "neg_mv")):
-            raise SystemExit(f"error: {log} holds no write figures, so the run failed")
+        figures = log_figures(log, WRITE_FIGURES + ("neg_mv",))
         # NEG is the offset itself while the switch is on, which shows the source really reaches XMGND.
         if abs(figures["neg_mv"][0] - offset) > 5:
             raise SystemExit(f"error: {log}: NEG sits at {figures['neg_mv'][0]:.1f} mV, not {offset:g} mV")

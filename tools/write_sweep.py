@@ -10,18 +10,24 @@ from pathlib import Path
 FIGURE = re.compile(r"(?m)^(\w+) *= *(\S+)\s*$")
 
 
+WRITE_FIGURES = ("wwl_ns", "flip_ns", "failures", "upsets")
+
+
+def log_figures(log, names=WRITE_FIGURES):
+    """Every value a run printed, by name; a run that printed none of some name failed."""
+    figures = {}
+    for name, value in FIGURE.findall(log.read_text(errors="replace")):
+        try:
+            figures.setdefault(name, []).append(float(value))
+        except ValueError:
+            pass
+    if not all(name in figures for name in names):
+        raise SystemExit(f"error: {log} holds no write figures, so the run failed")
+    return figures
+
+
 def read_runs(folder, samples):
-    runs = []
-    for log in sorted(Path(folder).glob("spec/write/*/run.log")):
-        figures = {}
-        for name, value in FIGURE.findall(log.read_text(errors="replace")):
-            try:
-                figures.setdefault(name, []).append(float(value))
-            except ValueError:
-                pass
-        if not all(name in figures for name in ("wwl_ns", "flip_ns", "failures", "upsets")):
-            raise SystemExit(f"error: {log} holds no write figures, so the run failed")
-        runs.append(figures)
+    runs = [log_figures(log) for log in sorted(Path(folder).glob("spec/write/*/run.log"))]
     if len(runs) != max(samples, 1):
         raise SystemExit(f"error: {folder} holds {len(runs)} runs, not {max(samples, 1)}")
     return runs
