@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from a signoff run's table; edit the generator, not this file.
 
-Run: CI, bash .ci/run on a clean clone of commit e563bf7 (later commits change documents and the CPU-time line of .ci/run only).
+Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change documents and the write-margin tools, which CI does not run).
 
 .. list-table::
    :header-rows: 1
@@ -100,4 +100,8 @@ Run: CI, bash .ci/run on a clean clone of commit e563bf7 (later commits change d
    * - Lowest stored one during wake-up, sparse and dense columns, as a fraction of VDD
      - at least 0.8
      - 0.87241 (range 0.87241 to 0.91037, worst at ff)
+     - met on the schematic
+   * - Code errors for MAC 0 to 7 after trim at typical (extracted column, schematic converters)
+     - at most 0
+     - 0 at tt
      - met on the schematic

@@ -175,8 +175,9 @@ Review of the drawn macro
    * - RV-11: CI took 446 CPU-minutes, over what a machine of two cores can run in 120 minutes
      - medium
      - relaxed tolerances and lighter operating points where a tight run agreed, the replica fault on the trim
-       bench alone; .ci/run prints its CPU total. Not met: the clean-clone run of e563bf7 took 425.5 CPU-minutes,
-       and the row stands in signoff/pending
+       bench at tt alone, the whole bench's centre pass of the trim search in five cycles on both converters;
+       .ci/run prints its CPU total. Not met: the clean-clone run of ebf0371 took 401.1 CPU-minutes, and the row
+       stands in signoff/pending with a profile of where the time goes (doc/failures.rst)
      - .ci/run's CPU total, recorded in the README
    * - RV-12: wake.sp, retention.sp and whole.sp included the standard cells by a fixed kit path
      - low

@@ -354,7 +354,8 @@ CI time: what a bench costs, and a tolerance that did not hold
   120 ns, while the buffer's output gate climbs 0.5 V through its 0.6 pF Miller capacitor on the first stage's
   current, and it reaches its level at about 185 ns. A faster start-up that adds no power-down current was not
   designed in this pass. The replica fault now reruns the trim bench at tt alone, and the whole bench's centre pass
-  of the trim search takes five cycles on both converters in place of eight on converter A.
+  of the trim search takes five cycles on both converters in place of eight on converter A. The clean-clone CI run
+  of ebf0371 then took 401.1 CPU-minutes.
 
   The buffer was tried on the sequencer's EN, a clock before ctrl's ENA, as the footers are. In the wake bench at ss
   the first window then settled in 174.3 ns against 172.4 ns, because at ss VBOT is not held back by the buffer's

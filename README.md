@@ -41,7 +41,7 @@ of the bench is a schematic; every bench that holds the column simulates its ext
 
 <!-- results: written by tools/results_table.py -->
 
-Run: CI, bash .ci/run on a clean clone of commit e563bf7 (later commits change documents and the CPU-time line of .ci/run only).
+Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change documents and the write-margin tools, which CI does not run).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -68,6 +68,7 @@ Run: CI, bash .ci/run on a clean clone of commit e563bf7 (later commits change d
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 4.428 ns at tt | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.129 ns at tt | met |
 | Lowest stored one during wake-up, sparse and dense columns, as a fraction of VDD | at least 0.8 | 0.87241 (range 0.87241 to 0.91037, worst at ff) | met on the schematic |
+| Code errors for MAC 0 to 7 after trim at typical (extracted column, schematic converters) | at most 0 | 0 at tt | met on the schematic |
 
 <!-- end of results -->
 
@@ -148,15 +149,13 @@ The host-stepped trim and whole benches and the retention bench run at reltol 1e
 currents, not levels; the write bench and the model's offset deck run at 3e-4. Each relaxed setting was compared
 with a run at 1e-4 (doc/failures.rst).
 
-Run time of each bench in the last CI run (commit e563bf7, a clean clone on 8 cores; seconds from a run's deck to its
-last log line, summed over its runs, by tools/bench_times.py): whole 7720 s over 5 runs, wake 4062 s over 5, write
-3217 s over 400, model 2836 s over 15, mac 2252 s over 5, trim 1468 s over 5, retention 500 s, nbl 61 s (and 61 s in
-column.toml), flow 57 s, buffer 17 s, logic 8 s. The planted faults took 1,502 s of wall time (the whole bench once
-at tt, 1,500 s, and the trim bench at five corners, 1,724 s). .ci/run took 4,705 s of wall time and 425.5
-CPU-minutes (user plus system, from bash's times), against the 200 that a machine of two cores needs to finish in
-120 minutes, so the budget is not met and stands in signoff/pending. That run stopped with exit code 1 at its
-CPU-time line, after SIGNOFF PASS for both configurations; the line is fixed, and the fix was run on that run's
-times record, not in a new full run.
+Run time of each bench in the last CI run (commit ebf0371, a clean clone on 8 cores; seconds from a run's deck to its
+last log line, summed over its runs, by tools/bench_times.py): whole 7239 s over 5 runs, wake 4260 s over 5, write
+3469 s over 400, model 3090 s over 15, mac 2328 s over 5, trim 1546 s over 5, retention 535 s, nbl 65 s (and again
+in column.toml), flow 62 s, buffer 21 s, logic 10 s. The planted faults took 1,067 s of wall time (the whole bench
+and the trim bench once each, at tt). .ci/run took 4,234 s of wall time and 401.1 CPU-minutes (user plus system,
+from bash's times), against the 200 that a machine of two cores needs to finish in 120 minutes, so the budget is
+not met and stands in signoff/pending with the analysis in doc/failures.rst.
 
 ## Layout of the project
 
