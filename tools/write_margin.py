@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tools.write_sweep import WRITE_FIGURES, log_figures
+from tools import write_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ("build/rtl", "build/kit", "build/layout")
@@ -62,16 +62,11 @@ def copy_project(folder):
 
 def read_runs(folder, samples, offset):
     """Each run's figures; a run without them, or with NEG away from the offset, stops the sweep."""
-    logs = sorted(Path(folder).glob("spec/write/*/run.log"))
-    if len(logs) != max(samples, 1):
-        raise SystemExit(f"error: {folder} holds {len(logs)} runs, not {max(samples, 1)}")
-    runs = []
-    for log in logs:
-        figures = log_figures(log, WRITE_FIGURES + ("neg_mv",))
-        # NEG is the offset itself while the switch is on, which shows the source really reaches XMGND.
+    runs = write_sweep.read_runs(folder, samples, write_sweep.WRITE_FIGURES + ("neg_mv",))
+    # NEG is the offset itself while the switch is on, which shows the source really reaches XMGND.
+    for figures in runs:
         if abs(figures["neg_mv"][0] - offset) > 5:
-            raise SystemExit(f"error: {log}: NEG sits at {figures['neg_mv'][0]:.1f} mV, not {offset:g} mV")
-        runs.append(figures)
+            raise SystemExit(f"error: {folder}: NEG sits at {figures['neg_mv'][0]:.1f} mV, not {offset:g} mV")
     return runs
 
 

@@ -26,8 +26,8 @@ def log_figures(log, names=WRITE_FIGURES):
     return figures
 
 
-def read_runs(folder, samples):
-    runs = [log_figures(log) for log in sorted(Path(folder).glob("spec/write/*/run.log"))]
+def read_runs(folder, samples, names=WRITE_FIGURES):
+    runs = [log_figures(log, names) for log in sorted(Path(folder).glob("spec/write/*/run.log"))]
     if len(runs) != max(samples, 1):
         raise SystemExit(f"error: {folder} holds {len(runs)} runs, not {max(samples, 1)}")
     return runs
