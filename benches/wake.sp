@@ -112,12 +112,13 @@ XLREADY READY VDD 0 hostload
 
 .control
 set num_threads=1
-tran 200p 712n
+tran 200p 704n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 wrdata wake_pins.txt v(pd) v(rst_n) v(ready) v(vbot) v(tap6)
 wrdata wake.txt v(vbot) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(xcol.xcell0.q) v(xcol.xcell1.q) v(xcol.xcell2.q) v(xcol.xcell3.q) v(xcol.xcell4.q) v(xcol.xcell5.q) v(xcol.xcell6.q) v(xcol.xcell7.q) v(xcol.xcell8.q) v(xcol.xcell9.q) v(xcol.xcell10.q) v(xcol.xcell11.q) v(xcol.xcell12.q) v(xcol.xcell13.q) v(xcol.xcell14.q) v(xcol.xcell15.q)
-meas tran ready_end find v(ready) at=710n
+let last = 703e-9
+meas tran ready_end find v(ready) at=$&last
 
 * READY after each release, to read against the ladder's settling
 meas tran ready_first when v(ready)=$&half rise=1 from=26.1n
@@ -128,69 +129,69 @@ echo "ready_ns = $&ready_ns"
 echo "ready_reset_ns = $&ready_reset_ns"
 
 * lowest stored one over the run, dense column (row 3 until its write) and sparse column
-meas tran low_sparse min v(xsparse.xcell12.q) from=20n to=710n
+meas tran low_sparse min v(xsparse.xcell12.q) from=20n to=$&last
 meas tran low_row3 min v(xcol.xcell3.q) from=20n to=300n
 let lowest = low_sparse
 if low_row3 lt lowest
   let lowest = low_row3
 end
-meas tran low_0 min v(xcol.xcell0.q) from=20n to=710n
+meas tran low_0 min v(xcol.xcell0.q) from=20n to=$&last
 if low_0 lt lowest
   let lowest = low_0
 end
-meas tran low_1 min v(xcol.xcell1.q) from=20n to=710n
+meas tran low_1 min v(xcol.xcell1.q) from=20n to=$&last
 if low_1 lt lowest
   let lowest = low_1
 end
-meas tran low_2 min v(xcol.xcell2.q) from=20n to=710n
+meas tran low_2 min v(xcol.xcell2.q) from=20n to=$&last
 if low_2 lt lowest
   let lowest = low_2
 end
-meas tran low_4 min v(xcol.xcell4.q) from=20n to=710n
+meas tran low_4 min v(xcol.xcell4.q) from=20n to=$&last
 if low_4 lt lowest
   let lowest = low_4
 end
-meas tran low_5 min v(xcol.xcell5.q) from=20n to=710n
+meas tran low_5 min v(xcol.xcell5.q) from=20n to=$&last
 if low_5 lt lowest
   let lowest = low_5
 end
-meas tran low_6 min v(xcol.xcell6.q) from=20n to=710n
+meas tran low_6 min v(xcol.xcell6.q) from=20n to=$&last
 if low_6 lt lowest
   let lowest = low_6
 end
-meas tran low_7 min v(xcol.xcell7.q) from=20n to=710n
+meas tran low_7 min v(xcol.xcell7.q) from=20n to=$&last
 if low_7 lt lowest
   let lowest = low_7
 end
-meas tran low_8 min v(xcol.xcell8.q) from=20n to=710n
+meas tran low_8 min v(xcol.xcell8.q) from=20n to=$&last
 if low_8 lt lowest
   let lowest = low_8
 end
-meas tran low_9 min v(xcol.xcell9.q) from=20n to=710n
+meas tran low_9 min v(xcol.xcell9.q) from=20n to=$&last
 if low_9 lt lowest
   let lowest = low_9
 end
-meas tran low_10 min v(xcol.xcell10.q) from=20n to=710n
+meas tran low_10 min v(xcol.xcell10.q) from=20n to=$&last
 if low_10 lt lowest
   let lowest = low_10
 end
-meas tran low_11 min v(xcol.xcell11.q) from=20n to=710n
+meas tran low_11 min v(xcol.xcell11.q) from=20n to=$&last
 if low_11 lt lowest
   let lowest = low_11
 end
-meas tran low_12 min v(xcol.xcell12.q) from=20n to=710n
+meas tran low_12 min v(xcol.xcell12.q) from=20n to=$&last
 if low_12 lt lowest
   let lowest = low_12
 end
-meas tran low_13 min v(xcol.xcell13.q) from=20n to=710n
+meas tran low_13 min v(xcol.xcell13.q) from=20n to=$&last
 if low_13 lt lowest
   let lowest = low_13
 end
-meas tran low_14 min v(xcol.xcell14.q) from=20n to=710n
+meas tran low_14 min v(xcol.xcell14.q) from=20n to=$&last
 if low_14 lt lowest
   let lowest = low_14
 end
-meas tran low_15 min v(xcol.xcell15.q) from=20n to=710n
+meas tran low_15 min v(xcol.xcell15.q) from=20n to=$&last
 if low_15 lt lowest
   let lowest = low_15
 end

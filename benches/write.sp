@@ -17,12 +17,13 @@ VDD vdd 0 {vdd}
 * 17 ps or less and took seven eighths of Gear's time.
 * At reltol 3e-4 the WWL rise and the flips moved by 3 ps or less against 1e-4, in seven tenths of the
 * iterations. A 200 ps TSTEP saved little more and let a slow flip at 1.0 V come out 60 ps late.
-* Direct Newton from zero diverges here, so the operating point starts at gmin stepping. Source stepping alone
-* took half its iterations but failed in two of ten samples.
-.option method=trap reltol=3e-4 noopiter
+* Direct Newton from zero diverges here. From the idle state in write_idle.sp it converges in 7 to 15 iterations
+* at ss, tt and ff, where gmin stepping took 190 to 370.
+.option method=trap reltol=3e-4
 
-* host inputs, one write cycle at 50 MHz from the clock rise at 1 ns
-Vclk clk_host 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+* host inputs, one write cycle at 50 MHz from the clock rise at 0.25 ns
+* The operating point is the idle state, so the run needs no idle time ahead of the clock.
+Vclk clk_host 0 pulse(0 {vdd} 0.25n 50p 50p 9.95n 20n)
 Ven en_host 0 {vdd}
 Vwe we_host 0 {vdd}
 Vone one_host 0 {vdd}
@@ -56,6 +57,7 @@ XDBST bst_host bst vdd 0 hostdrv
 .ic v(xctrl.enq)=0 v(xctrl.xfen.s1)={vdd} v(xctrl.weq)=0 v(xctrl.xfwe.s1)={vdd}
 .ic v(xctrl.xd03.n)={vdd} v(xctrl.xd05.n)={vdd} v(xctrl.xd15.n)={vdd} v(xctrl.xd20.n)={vdd} v(xctrl.xd21.n)={vdd}
 .ic v(xctrl.xd30.n)={vdd} v(xctrl.xd33.n)={vdd} v(xctrl.xd38.n)={vdd} v(xctrl.xtrd.n)={vdd} v(xctrl.xbsd.n)=0
+.include write_idle.sp
 
 * the other 14 columns on WEN, NGND and BST
 * Gate charge of one nbl at tt is 3.5 fF on WEN, 1.9 fF on NGND and 2.6 fF on BST (3.3 to 3.6, 1.8 to 2.0
@@ -130,7 +132,7 @@ Cwire_rwl rwl7 0 12f
 .ic v(xcolumn0.xcell14.q)={vdd} v(xcolumn0.xcell14.qb)=0 v(xcolumn0.xcell15.q)=0 v(xcolumn0.xcell15.qb)={vdd}
 
 * Ends 9.5 ns after the clock rise, once WEN has closed at ss (7.2 ns) and the bitlines are restored.
-.tran 50p 10.5n
+.tran 50p 9.75n
 
 .control
 set num_threads=1
@@ -141,10 +143,13 @@ save v(xcolumn0.xcell0.q) v(xcolumn0.xcell0.qb) v(xcolumn0.xcell1.q) v(xcolumn0.
 save v(xcolumn0.xcell8.q) v(xcolumn0.xcell8.qb) v(xcolumn0.xcell9.q) v(xcolumn0.xcell9.qb) v(xcolumn0.xcell10.q) v(xcolumn0.xcell10.qb) v(xcolumn0.xcell11.q) v(xcolumn0.xcell11.qb) v(xcolumn0.xcell12.q) v(xcolumn0.xcell12.qb) v(xcolumn0.xcell13.q) v(xcolumn0.xcell13.qb) v(xcolumn0.xcell14.q) v(xcolumn0.xcell14.qb) v(xcolumn0.xcell15.q) v(xcolumn0.xcell15.qb)
 run
 
-meas tran supply find v(vdd) at=1n > /dev/null
+meas tran supply find v(vdd) at=0.2n > /dev/null
 let threshold = 0.5 * supply
 let failures = 0
 let upsets = 0
+
+* states and flips are read here, 9.4 ns after the clock rise
+let settled = 9.65e-9
 
 * wordline pulse
 * A missing edge leaves its measure at the value set here, so it counts as a failure of both cells.
@@ -166,8 +171,8 @@ echo "wwl_ns = $&width"
 if wwlrise gt 0
   let below = v(xcolumn1.xcell7.q) lt threshold
   let above = v(xcolumn0.xcell7.q) gt threshold
-  meas tran old1 integ below from=$&wwlrise to=10.4n > /dev/null
-  meas tran old0 integ above from=$&wwlrise to=10.4n > /dev/null
+  meas tran old1 integ below from=$&wwlrise to=$&settled > /dev/null
+  meas tran old0 integ above from=$&wwlrise to=$&settled > /dev/null
   let flip1 = old1 * 1e9
   let flip0 = old0 * 1e9
   echo "flip_ns = $&flip1"
@@ -176,70 +181,70 @@ end
 
 * stored states at the end
 * The node names are written out, so that the extracted column's flattened names replace them.
-meas tran q1_0 find v(xcolumn1.xcell0.q) at=10.4n > /dev/null
-meas tran qb1_0 find v(xcolumn1.xcell0.qb) at=10.4n > /dev/null
-meas tran q1_1 find v(xcolumn1.xcell1.q) at=10.4n > /dev/null
-meas tran qb1_1 find v(xcolumn1.xcell1.qb) at=10.4n > /dev/null
-meas tran q1_2 find v(xcolumn1.xcell2.q) at=10.4n > /dev/null
-meas tran qb1_2 find v(xcolumn1.xcell2.qb) at=10.4n > /dev/null
-meas tran q1_3 find v(xcolumn1.xcell3.q) at=10.4n > /dev/null
-meas tran qb1_3 find v(xcolumn1.xcell3.qb) at=10.4n > /dev/null
-meas tran q1_4 find v(xcolumn1.xcell4.q) at=10.4n > /dev/null
-meas tran qb1_4 find v(xcolumn1.xcell4.qb) at=10.4n > /dev/null
-meas tran q1_5 find v(xcolumn1.xcell5.q) at=10.4n > /dev/null
-meas tran qb1_5 find v(xcolumn1.xcell5.qb) at=10.4n > /dev/null
-meas tran q1_6 find v(xcolumn1.xcell6.q) at=10.4n > /dev/null
-meas tran qb1_6 find v(xcolumn1.xcell6.qb) at=10.4n > /dev/null
-meas tran q1_7 find v(xcolumn1.xcell7.q) at=10.4n > /dev/null
-meas tran qb1_7 find v(xcolumn1.xcell7.qb) at=10.4n > /dev/null
-meas tran q1_8 find v(xcolumn1.xcell8.q) at=10.4n > /dev/null
-meas tran qb1_8 find v(xcolumn1.xcell8.qb) at=10.4n > /dev/null
-meas tran q1_9 find v(xcolumn1.xcell9.q) at=10.4n > /dev/null
-meas tran qb1_9 find v(xcolumn1.xcell9.qb) at=10.4n > /dev/null
-meas tran q1_10 find v(xcolumn1.xcell10.q) at=10.4n > /dev/null
-meas tran qb1_10 find v(xcolumn1.xcell10.qb) at=10.4n > /dev/null
-meas tran q1_11 find v(xcolumn1.xcell11.q) at=10.4n > /dev/null
-meas tran qb1_11 find v(xcolumn1.xcell11.qb) at=10.4n > /dev/null
-meas tran q1_12 find v(xcolumn1.xcell12.q) at=10.4n > /dev/null
-meas tran qb1_12 find v(xcolumn1.xcell12.qb) at=10.4n > /dev/null
-meas tran q1_13 find v(xcolumn1.xcell13.q) at=10.4n > /dev/null
-meas tran qb1_13 find v(xcolumn1.xcell13.qb) at=10.4n > /dev/null
-meas tran q1_14 find v(xcolumn1.xcell14.q) at=10.4n > /dev/null
-meas tran qb1_14 find v(xcolumn1.xcell14.qb) at=10.4n > /dev/null
-meas tran q1_15 find v(xcolumn1.xcell15.q) at=10.4n > /dev/null
-meas tran qb1_15 find v(xcolumn1.xcell15.qb) at=10.4n > /dev/null
-meas tran q0_0 find v(xcolumn0.xcell0.q) at=10.4n > /dev/null
-meas tran qb0_0 find v(xcolumn0.xcell0.qb) at=10.4n > /dev/null
-meas tran q0_1 find v(xcolumn0.xcell1.q) at=10.4n > /dev/null
-meas tran qb0_1 find v(xcolumn0.xcell1.qb) at=10.4n > /dev/null
-meas tran q0_2 find v(xcolumn0.xcell2.q) at=10.4n > /dev/null
-meas tran qb0_2 find v(xcolumn0.xcell2.qb) at=10.4n > /dev/null
-meas tran q0_3 find v(xcolumn0.xcell3.q) at=10.4n > /dev/null
-meas tran qb0_3 find v(xcolumn0.xcell3.qb) at=10.4n > /dev/null
-meas tran q0_4 find v(xcolumn0.xcell4.q) at=10.4n > /dev/null
-meas tran qb0_4 find v(xcolumn0.xcell4.qb) at=10.4n > /dev/null
-meas tran q0_5 find v(xcolumn0.xcell5.q) at=10.4n > /dev/null
-meas tran qb0_5 find v(xcolumn0.xcell5.qb) at=10.4n > /dev/null
-meas tran q0_6 find v(xcolumn0.xcell6.q) at=10.4n > /dev/null
-meas tran qb0_6 find v(xcolumn0.xcell6.qb) at=10.4n > /dev/null
-meas tran q0_7 find v(xcolumn0.xcell7.q) at=10.4n > /dev/null
-meas tran qb0_7 find v(xcolumn0.xcell7.qb) at=10.4n > /dev/null
-meas tran q0_8 find v(xcolumn0.xcell8.q) at=10.4n > /dev/null
-meas tran qb0_8 find v(xcolumn0.xcell8.qb) at=10.4n > /dev/null
-meas tran q0_9 find v(xcolumn0.xcell9.q) at=10.4n > /dev/null
-meas tran qb0_9 find v(xcolumn0.xcell9.qb) at=10.4n > /dev/null
-meas tran q0_10 find v(xcolumn0.xcell10.q) at=10.4n > /dev/null
-meas tran qb0_10 find v(xcolumn0.xcell10.qb) at=10.4n > /dev/null
-meas tran q0_11 find v(xcolumn0.xcell11.q) at=10.4n > /dev/null
-meas tran qb0_11 find v(xcolumn0.xcell11.qb) at=10.4n > /dev/null
-meas tran q0_12 find v(xcolumn0.xcell12.q) at=10.4n > /dev/null
-meas tran qb0_12 find v(xcolumn0.xcell12.qb) at=10.4n > /dev/null
-meas tran q0_13 find v(xcolumn0.xcell13.q) at=10.4n > /dev/null
-meas tran qb0_13 find v(xcolumn0.xcell13.qb) at=10.4n > /dev/null
-meas tran q0_14 find v(xcolumn0.xcell14.q) at=10.4n > /dev/null
-meas tran qb0_14 find v(xcolumn0.xcell14.qb) at=10.4n > /dev/null
-meas tran q0_15 find v(xcolumn0.xcell15.q) at=10.4n > /dev/null
-meas tran qb0_15 find v(xcolumn0.xcell15.qb) at=10.4n > /dev/null
+meas tran q1_0 find v(xcolumn1.xcell0.q) at=$&settled > /dev/null
+meas tran qb1_0 find v(xcolumn1.xcell0.qb) at=$&settled > /dev/null
+meas tran q1_1 find v(xcolumn1.xcell1.q) at=$&settled > /dev/null
+meas tran qb1_1 find v(xcolumn1.xcell1.qb) at=$&settled > /dev/null
+meas tran q1_2 find v(xcolumn1.xcell2.q) at=$&settled > /dev/null
+meas tran qb1_2 find v(xcolumn1.xcell2.qb) at=$&settled > /dev/null
+meas tran q1_3 find v(xcolumn1.xcell3.q) at=$&settled > /dev/null
+meas tran qb1_3 find v(xcolumn1.xcell3.qb) at=$&settled > /dev/null
+meas tran q1_4 find v(xcolumn1.xcell4.q) at=$&settled > /dev/null
+meas tran qb1_4 find v(xcolumn1.xcell4.qb) at=$&settled > /dev/null
+meas tran q1_5 find v(xcolumn1.xcell5.q) at=$&settled > /dev/null
+meas tran qb1_5 find v(xcolumn1.xcell5.qb) at=$&settled > /dev/null
+meas tran q1_6 find v(xcolumn1.xcell6.q) at=$&settled > /dev/null
+meas tran qb1_6 find v(xcolumn1.xcell6.qb) at=$&settled > /dev/null
+meas tran q1_7 find v(xcolumn1.xcell7.q) at=$&settled > /dev/null
+meas tran qb1_7 find v(xcolumn1.xcell7.qb) at=$&settled > /dev/null
+meas tran q1_8 find v(xcolumn1.xcell8.q) at=$&settled > /dev/null
+meas tran qb1_8 find v(xcolumn1.xcell8.qb) at=$&settled > /dev/null
+meas tran q1_9 find v(xcolumn1.xcell9.q) at=$&settled > /dev/null
+meas tran qb1_9 find v(xcolumn1.xcell9.qb) at=$&settled > /dev/null
+meas tran q1_10 find v(xcolumn1.xcell10.q) at=$&settled > /dev/null
+meas tran qb1_10 find v(xcolumn1.xcell10.qb) at=$&settled > /dev/null
+meas tran q1_11 find v(xcolumn1.xcell11.q) at=$&settled > /dev/null
+meas tran qb1_11 find v(xcolumn1.xcell11.qb) at=$&settled > /dev/null
+meas tran q1_12 find v(xcolumn1.xcell12.q) at=$&settled > /dev/null
+meas tran qb1_12 find v(xcolumn1.xcell12.qb) at=$&settled > /dev/null
+meas tran q1_13 find v(xcolumn1.xcell13.q) at=$&settled > /dev/null
+meas tran qb1_13 find v(xcolumn1.xcell13.qb) at=$&settled > /dev/null
+meas tran q1_14 find v(xcolumn1.xcell14.q) at=$&settled > /dev/null
+meas tran qb1_14 find v(xcolumn1.xcell14.qb) at=$&settled > /dev/null
+meas tran q1_15 find v(xcolumn1.xcell15.q) at=$&settled > /dev/null
+meas tran qb1_15 find v(xcolumn1.xcell15.qb) at=$&settled > /dev/null
+meas tran q0_0 find v(xcolumn0.xcell0.q) at=$&settled > /dev/null
+meas tran qb0_0 find v(xcolumn0.xcell0.qb) at=$&settled > /dev/null
+meas tran q0_1 find v(xcolumn0.xcell1.q) at=$&settled > /dev/null
+meas tran qb0_1 find v(xcolumn0.xcell1.qb) at=$&settled > /dev/null
+meas tran q0_2 find v(xcolumn0.xcell2.q) at=$&settled > /dev/null
+meas tran qb0_2 find v(xcolumn0.xcell2.qb) at=$&settled > /dev/null
+meas tran q0_3 find v(xcolumn0.xcell3.q) at=$&settled > /dev/null
+meas tran qb0_3 find v(xcolumn0.xcell3.qb) at=$&settled > /dev/null
+meas tran q0_4 find v(xcolumn0.xcell4.q) at=$&settled > /dev/null
+meas tran qb0_4 find v(xcolumn0.xcell4.qb) at=$&settled > /dev/null
+meas tran q0_5 find v(xcolumn0.xcell5.q) at=$&settled > /dev/null
+meas tran qb0_5 find v(xcolumn0.xcell5.qb) at=$&settled > /dev/null
+meas tran q0_6 find v(xcolumn0.xcell6.q) at=$&settled > /dev/null
+meas tran qb0_6 find v(xcolumn0.xcell6.qb) at=$&settled > /dev/null
+meas tran q0_7 find v(xcolumn0.xcell7.q) at=$&settled > /dev/null
+meas tran qb0_7 find v(xcolumn0.xcell7.qb) at=$&settled > /dev/null
+meas tran q0_8 find v(xcolumn0.xcell8.q) at=$&settled > /dev/null
+meas tran qb0_8 find v(xcolumn0.xcell8.qb) at=$&settled > /dev/null
+meas tran q0_9 find v(xcolumn0.xcell9.q) at=$&settled > /dev/null
+meas tran qb0_9 find v(xcolumn0.xcell9.qb) at=$&settled > /dev/null
+meas tran q0_10 find v(xcolumn0.xcell10.q) at=$&settled > /dev/null
+meas tran qb0_10 find v(xcolumn0.xcell10.qb) at=$&settled > /dev/null
+meas tran q0_11 find v(xcolumn0.xcell11.q) at=$&settled > /dev/null
+meas tran qb0_11 find v(xcolumn0.xcell11.qb) at=$&settled > /dev/null
+meas tran q0_12 find v(xcolumn0.xcell12.q) at=$&settled > /dev/null
+meas tran qb0_12 find v(xcolumn0.xcell12.qb) at=$&settled > /dev/null
+meas tran q0_13 find v(xcolumn0.xcell13.q) at=$&settled > /dev/null
+meas tran qb0_13 find v(xcolumn0.xcell13.qb) at=$&settled > /dev/null
+meas tran q0_14 find v(xcolumn0.xcell14.q) at=$&settled > /dev/null
+meas tran qb0_14 find v(xcolumn0.xcell14.qb) at=$&settled > /dev/null
+meas tran q0_15 find v(xcolumn0.xcell15.q) at=$&settled > /dev/null
+meas tran qb0_15 find v(xcolumn0.xcell15.qb) at=$&settled > /dev/null
 * A cell counts as read only with q and qb at least half a supply apart.
 foreach column 1 0
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -1,14 +1,16 @@
 """The whole bench: wake-up with writes, MAC cycles on both converters, the trim search, and the pattern read back.
 
-Column c (0 to 7) holds c ones in rows 0 to 6 and column 8 + c holds 7 - c, so with rows 0 to 6 active converter A
-reads MAC CSEL and converter B reads 7 - CSEL. A pass over every MAC value is five cycles, CSEL 0, 7, 1, 2, 3: it
-sends every MAC value through both converters, makes every comparator of both fire and stay quiet, and toggles every
-select bit. The trim search's first pass at the centre code is such a pass, and it hands the search converter A's
-code for MAC 0, 1, 2, 3 and 7 and converter B's for MAC 4, 5 and 6, since the one TRIM code serves both converters.
-Its other conversions ask for a few MAC values at a time and are read on converter A. Where the search keeps the
-centre code, its first pass is the conversion after trim; otherwise a pass at the chosen code follows.
+Column c (0 to 7) holds c ones in rows 0 to 6, and column 8 + c holds c + 4 for c below 4 and 7 - c above, so with
+rows 0 to 6 active converter A reads MAC CSEL and converter B reads B_ONES[CSEL] in the same cycle. A pass over every
+MAC value is five cycles, CSEL 0, 7, 1, 2, 3: it reads MAC 0, 1, 2, 3 and 7 on converter A and MAC 4, 5, 6, 7 and 0
+on converter B, makes every comparator of both fire and stay quiet, and toggles every select bit. The search's other
+requests take the fewest cycles that read every asked value on one converter or the other, which is two cycles for
+its odd and its even values, since B then reads the same parity as A. The one TRIM code serves both converters, so
+the search takes each MAC value from either. Where the search keeps the centre code, its first pass is the
+conversion after trim; otherwise a pass at the chosen code follows.
 """
 import sys
+from itertools import combinations
 from pathlib import Path
 
 from finmac import trim
@@ -17,6 +19,7 @@ from finmac.session import SimulationError
 
 ROWS = 16
 WRITTEN_ROWS = 7
+B_ONES = tuple(column + 4 if column < 4 else 7 - column for column in range(8))
 SELECTS = (0, 7, 1, 2, 3)
 PD_LOW_CYCLE = 1
 FIRST_ACTIVE = PD_LOW_CYCLE + 2
@@ -26,7 +29,29 @@ QB = ("qb0", "qb1", "qb2")
 
 
 def ones(column):
-    return column if column < 8 else 15 - column
+    return column if column < 8 else B_ONES[column - 8]
+
+
+def plan(macs):
+    """The selects that convert the asked MAC values in the fewest cycles: the full pass for all eight, otherwise
+    the smallest set whose two converters read every asked value, preferring reads on converter A."""
+    if sorted(macs) == list(trim.CODES):
+        return list(SELECTS)
+    for count in range(1, len(macs) + 1):
+        covers = [selects for selects in combinations(trim.CODES, count)
+                  if set(macs) <= set(selects) | {B_ONES[select] for select in selects}]
+        if covers:
+            return list(max(covers, key=lambda selects: len(set(macs) & set(selects))))
+    raise ValueError(f"no selects read MAC {macs}")
+
+
+def by_value(selects, pairs):
+    """The code of each MAC value that a run of cycles read, from converter A where both converters read it."""
+    read = {}
+    for select, (a, b) in zip(selects, pairs):
+        read[select] = a
+        read.setdefault(B_ONES[select], b)
+    return read
 
 
 def pattern_bit(column, row):
@@ -67,21 +92,15 @@ def main(argv=sys.argv[1:]):
         host.step()
         return host.code(QA), host.code(QB)
 
-    # Every conversion of the search is kept with both converters' codes, since converter B reads 7 - CSEL
-    # in the same cycle.
+    # Every conversion of the search is kept with both converters' codes.
     conversions = []
 
     def convert(code, macs):
-        if sorted(macs) == list(trim.CODES):
-            pairs = [mac_cycle(select, code) for select in SELECTS]
-            conversions.append((code, list(SELECTS), pairs, host.cycle - len(SELECTS)))
-            read = {select: a for select, (a, _) in zip(SELECTS, pairs)}
-            for select, (_, b) in zip(SELECTS, pairs):
-                read.setdefault(7 - select, b)
-            return [read[mac] for mac in macs]
-        pairs = [mac_cycle(mac, code) for mac in macs]
-        conversions.append((code, list(macs), pairs, host.cycle - len(macs)))
-        return [a for a, _ in pairs]
+        selects = plan(macs)
+        pairs = [mac_cycle(select, code) for select in selects]
+        conversions.append((code, selects, pairs))
+        read = by_value(selects, pairs)
+        return [read[mac] for mac in macs]
 
     try:
         # power-down through the first CLK rise, then PD falls; writes are taken from the third CLK rise after it
@@ -108,8 +127,9 @@ def main(argv=sys.argv[1:]):
         result = trim.search(convert)
         reused = result.kept_first_pass
         if reused:
-            # Those five cycles (CSEL 0, 7, 1, 2, 3 at the centre code) are the conversions after trim.
-            _, selects, after, first = conversions[0]
+            # Those five cycles (the full pass at the centre code) are the conversions after trim.
+            _, selects, after = conversions[0]
+            first = ready_cycle
         else:
             first = host.cycle
             selects = SELECTS
@@ -125,23 +145,21 @@ def main(argv=sys.argv[1:]):
     finally:
         host.close()
 
-    expected = [(select, 7 - select) for select in selects]
+    expected = [(select, B_ONES[select]) for select in selects]
 
     def wrong(codes):
         return sum((a != want_a) + (b != want_b) for (want_a, want_b), (a, b) in zip(expected, codes))
 
-    for code, macs, codes in result.trail:
-        where = "on converter A" if sorted(macs) != list(trim.CODES) else "(MAC 4, 5 and 6 on converter B)"
-        print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))} {where}")
+    for (code, macs, codes), (_, trial_selects, pairs) in zip(result.trail, conversions):
+        print(f"trial TRIM {code}: MAC {' '.join(map(str, macs))} read {' '.join(map(str, codes))} "
+              f"(CSEL {' '.join(map(str, trial_selects))} read " + "  ".join(f"A{a}/B{b}" for a, b in pairs) + ")")
     source = "the search's first pass, at the code it kept" if reused else "a pass after the search"
     print(f"codes after trim (TRIM {result.code}, {source}): CSEL {' '.join(map(str, selects))} read "
           + "  ".join(f"A{a}/B{b}" for a, b in after))
-    by_mac = {}
-    for (select, _), (a, b) in zip(expected, after):
-        by_mac[select], by_mac[7 - select] = a, b
+    by_mac = by_value(selects, after)
     print("MAC 0-7 read " + " ".join(str(by_mac[mac]) for mac in range(8)))
     read_a = {select: a for (select, _), (a, _) in zip(expected, after)}
-    read_b = {7 - select: b for (select, _), (_, b) in zip(expected, after)}
+    read_b = {mac_b: b for (_, mac_b), (_, b) in zip(expected, after)}
     print("MAC          " + " ".join(str(mac) for mac in range(8)))
     print("converter A  " + " ".join(str(read_a.get(mac, "-")) for mac in range(8)))
     print("converter B  " + " ".join(str(read_b.get(mac, "-")) for mac in range(8)))

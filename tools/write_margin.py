@@ -21,7 +21,7 @@ Vnegoffset negoffset_node 0 {negoffset}
 """
 NEG_PROBE = """
 * NEG before the clock, with the ground switch on, added by tools/write_margin.py
-meas tran negidle find v(xcolumn1.xwrite.neg) at=0.9n > /dev/null
+meas tran negidle find v(xcolumn1.xwrite.neg) at=0.2n > /dev/null
 let negidle_mv = negidle * 1e3
 echo "neg_mv = $&negidle_mv"
 """
