@@ -60,6 +60,21 @@ def read_cycles(waves, schedule, vdd):
     return cycles
 
 
+def quiet_levels(waves, cycles, vdd, lead=50e-12):
+    """Per judged cycle, the converter input before its strobe's edge begins: lead before STB first passes a
+    twentieth of VDD on the way to the rise that the cycle's level is read at. At that rise the strobe's edge has
+    already coupled into the input (8 to 14 mV in the model's slice over the five corners), so this is the level that the
+    discharge left, which the model's level law computes."""
+    low = crossings(*waves["stb"], vdd / 20, "rise")
+    quiet = []
+    for step, level, _, _, strobe in cycles:
+        begun = low[low <= strobe]
+        if len(begun) == 0:
+            raise WaveError(f"the STB rise at {strobe * 1e9:.2f} ns has no start")
+        quiet.append((step, float(value_at(*waves["in"], begun[-1] - lead)[0])))
+    return quiet
+
+
 def judge(cycles):
     """Code errors, the smallest step between adjacent MAC levels (V), and the longest settle time (s)."""
     errors = sum(code != (7 if step == "x" else int(step)) for step, _, code, *_ in cycles)

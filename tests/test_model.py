@@ -71,6 +71,27 @@ def test_larger_load_gives_a_smaller_step():
 
 
 # ladder and decisions
+def test_leak_in_the_hold_lifts_every_level_alike():
+    # 375 nA pulled up through the path for 6 ns on 375 fF lifts each level by 6 mV
+    volts = np.array([0.0, 1.3])
+    leak = fit.Leak(volts, np.full(2, -375e-9))
+    plain = law.levels(0, VDD, WINDOW, flat_stack(), linear_trim(), constant(LOAD))
+    held = law.levels(0, VDD, WINDOW, flat_stack(), linear_trim(), constant(LOAD), 6e-9, leak)
+    assert held - plain == pytest.approx(np.full(8, 6e-3), abs=1e-6)
+
+
+def test_leak_and_hold_records():
+    leak = fit.leak("leak 1.2 -4e-7\nleak 0.6 -5e-7\n")
+    assert leak.at(0.9) == pytest.approx(-4.5e-7)
+    with pytest.raises(fit.FitError):
+        fit.leak("leak 1.2 2e-5\nleak 0.6 1e-7\n")
+    with pytest.raises(fit.FitError):
+        fit.leak("load 1.2 350 340 370\n")
+    assert fit.hold("hold 6.5e-09\n") == pytest.approx(6.5e-9)
+    with pytest.raises(fit.FitError):
+        fit.hold("hold 25e-9\n")
+
+
 def test_ladder_taps_are_equal_segments_to_vbot():
     taps = law.ladder(1.2, 0.64)
     assert taps[-1] == pytest.approx(0.64)

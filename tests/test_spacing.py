@@ -164,3 +164,21 @@ def test_main_prints_margins_and_fails_on_missing_taps(capsys, tmp_path):
     assert "replica_error_mv = -9.00" in out
     assert spacing.main(args + ["--taps", str(tmp_path / "none.txt")]) == 1
     assert "min_spacing_mv" not in capsys.readouterr().out
+
+
+def test_quiet_level_is_read_before_the_strobe_edge():
+    # a level of 1.0 V that the strobe's edge lifts by 11 mV while STB rises from 0 to VDD over 0.4 ns
+    vdd = 1.2
+    time = [0.0, 1e-9, 1.2e-9, 5e-9, 9e-9, 10e-9, 10.2e-9, 10.4e-9, 10.6e-9, 20e-9]
+    clk = [0.0, vdd, vdd, vdd, vdd, 0.0, 0.0, 0.0, 0.0, 0.0]
+    stb = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, vdd / 2, vdd, vdd, vdd]
+    level = [vdd, vdd, 1.0, 1.0, 1.0, 1.0, 1.011, 1.0, 1.0, 1.0]
+    # a second CLK rise after the record gives the cycle its period
+    waves = {"clk": (time + [21e-9, 22e-9], clk + [vdd, vdd]), "stb": (time, stb), "in": (time, level)}
+    for bit in range(3):
+        waves[f"q{bit}"] = (time, [0.0] * len(time))
+    cycles = spacing.read_cycles(waves, spacing.parse_schedule("0"), vdd)
+    assert cycles[0][1] == pytest.approx(1.011, abs=1e-4)
+    (step, quiet), = spacing.quiet_levels(waves, cycles, vdd)
+    assert step == "0"
+    assert quiet == pytest.approx(1.0, abs=1e-6)

@@ -8,8 +8,8 @@ VDD VDD 0 {vdd}
 * strobe low, sample switch open), with a 10 mV, 20 MHz sine on top. At each stair the 20 MHz parts of the
 * node's voltage and current give C = Im(I/V) / w. A period of 50 ns keeps nodes that take tens of ns to follow
 * (near VDD at ff) out of the figure, as they are out of a 2 ns window, while the mux, about 1 ns at the
-* bottom of the range at ss, follows and is in it; the leakage is a DC current and drops out. One
-* transient serves the nine voltages, so no operating point is solved away from the top.
+* bottom of the range at ss, follows and is in it; the leakage is a DC current and drops out of C, and is
+* printed on its own. One transient serves the nine voltages, so no operating point is solved away from the top.
 .param vbot={0.566*vdd}
 .param lev0={vdd*(0.45+0.55*0/8)+0.03*0/8}
 .param lev1={vdd*(0.45+0.55*1/8)+0.03*1/8}
@@ -131,5 +131,7 @@ foreach stair 0 1 2 3 4 5 6 7 8
   let conv = 1e15 * (c1 * a2 - c2 * a1) / ((a1 * a1 + a2 * a2) * w)
   let rep = 1e15 * (e1 * d2 - e2 * d1) / ((d1 * d1 + d2 * d2) * w)
   echo "load $&level $&whole $&conv $&rep"
+* the stair's mean current is what the path leaks in the window's state, which it stays in until the strobe
+  echo "leak $&level $&icol0"
 end
 .endc

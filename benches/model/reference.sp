@@ -84,6 +84,8 @@ meas tran tsample when v(smp)=half rise=7
 let tbefore = tsample - 0.02n
 meas tran evaluated find v(xreplica.rbl) at=tbefore
 meas tran tstrobe when v(stb)=half rise=7
+meas tran twinend when v(win)=half fall=7
+let hold = tstrobe - twinend
 meas tran held find v(vh) at=tstrobe
 let tidle = tstrobe - 0.1n
 meas tran idle find v(idle) at=tidle
@@ -98,4 +100,5 @@ let tprevious = tstrobe - 20n
 meas tran previous find v(vh) at=tprevious
 echo "reference $&supply $&window $&start $&idle $&evaluated $&held $&previous"
 echo "taps $&tap1 $&tap2 $&tap3 $&tap4 $&tap5 $&tap6 $&bottom"
+echo "hold $&hold"
 .endc

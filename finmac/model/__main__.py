@@ -26,7 +26,8 @@ BENCH_IDLE = 8
 SLICE_IDLE = 2
 EARLIER_NS = PERIOD_NS * (BENCH_IDLE - SLICE_IDLE)
 SCHEDULE = ",".join(["-"] * SLICE_IDLE + [str(mac) for mac in range(8)])
-SLICE_NS = FIRST_RISE_NS + PERIOD_NS * (SLICE_IDLE + 8) + 5
+# The slice ends with its last cycle, whose codes are read 19 ns after the CLK rise.
+SLICE_NS = FIRST_RISE_NS + PERIOD_NS * (SLICE_IDLE + 8)
 STACKS = 40
 STACKS_PER_VOLTAGE = 4
 COPIES = 28
@@ -67,12 +68,15 @@ def slice_deck(env):
 
 
 def slice_spacing(env):
-    """Smallest level step of the slice (V), read by the product's spacing code from the mac deck's record."""
+    """Smallest level step of the slice (V), read by the product's spacing code from the mac deck's record, and
+    the slice's levels as the spacing code reads them (at the STB rise) and before the strobe's edge."""
     folder = Path(env["folder"])
     waves = spacing.read_wrdata(folder / "mac.txt", spacing.SIGNALS)
     cycles = spacing.read_cycles(waves, spacing.parse_schedule(SCHEDULE), env["vdd"])
     errors, smallest, _, steps = spacing.judge(cycles)
-    return smallest, steps, errors
+    at_strobe = np.array([level for _, level, *_ in cycles])
+    quiet = np.array([level for _, level in spacing.quiet_levels(waves, cycles, env["vdd"])])
+    return smallest, steps, errors, at_strobe, quiet
 
 
 def lengthened(deck):
@@ -147,6 +151,8 @@ def report(texts, env, seconds):
         stack = fit.stack(folder / "stack_iv.txt", texts["stack"], STACKS, STACKS_PER_VOLTAGE)
         trimdac = fit.trim(texts["trim"])
         load = fit.load(texts["load"])
+        leak = fit.leak(texts["load"])
+        hold = fit.hold(texts["reference"])
         offsets, resolution = fit.offsets(folder / "offset.txt", COPIES)
         noise, gain = fit.noise(texts["noise"])
         smallest_slice = slice_spacing(env) if "mac" in texts else None
@@ -162,7 +168,7 @@ def report(texts, env, seconds):
     no_trim = fit.Trim(trimdac.voltage, np.zeros_like(trimdac.bits), np.zeros_like(trimdac.edge))
 
     # levels, every TRIM code
-    table = np.array([law.levels(code, start, window, stack, trimdac, column) for code in range(8)])
+    table = np.array([law.levels(code, start, window, stack, trimdac, column, hold, leak) for code in range(8)])
     default = table[product_trim.CENTRE]
     untrimmed = table[0]
     steps = -np.diff(default)
@@ -202,6 +208,10 @@ def report(texts, env, seconds):
     print(f"dv_plain_mv = {plain_dv * 1e3:.2f}")
     print(f"dv_mv = {step * 1e3:.2f}")
     print(f"pedestal_mv = {reference.pedestal * 1e3:.2f}")
+    print(f"hold_ns = {hold * 1e9:.3f}")
+    print(f"leak_na = {leak.at(untrimmed[0]) * 1e9:.1f} at level 0, {leak.at(untrimmed[-1]) * 1e9:.1f} at level 7")
+    without_hold = law.levels(product_trim.CENTRE, start, window, stack, trimdac, column)
+    print("hold_drift_mv = " + " ".join(f"{value * 1e3:.1f}" for value in default - without_hold))
     print("levels_v = " + " ".join(f"{value:.4f}" for value in default))
     print("levels_untrimmed_v = " + " ".join(f"{value:.4f}" for value in untrimmed))
     print("steps_mv = " + " ".join(f"{value * 1e3:.1f}" for value in steps))
@@ -226,8 +236,15 @@ def report(texts, env, seconds):
     if smallest_slice is None:
         print("slice: not run in a mismatch sample, so this run gives no spacing_error_pct")
     else:
-        slice_smallest, slice_steps, slice_errors = smallest_slice
+        slice_smallest, slice_steps, slice_errors, slice_at_strobe, slice_quiet = smallest_slice
         print("slice_steps_mv = " + " ".join(f"{value * 1e3:.1f}" for value in slice_steps))
+        # The law's level is what the window's discharge leaves on the converter input; the slice's level at the
+        # STB rise adds the strobe edge's kick, so the two are compared before that edge.
+        print("slice_levels_v = " + " ".join(f"{value:.4f}" for value in slice_quiet))
+        print("strobe_kick_mv = " + " ".join(f"{value * 1e3:.1f}" for value in slice_at_strobe - slice_quiet))
+        offset = default - slice_quiet
+        print("level_offset_mv = " + " ".join(f"{value * 1e3:.1f}" for value in offset))
+        print(f"max_level_offset_mv = {offset[np.argmax(np.abs(offset))] * 1e3:.2f}")
         print(f"slice_errors = {slice_errors}")
         print(f"slice_min_spacing_mv = {slice_smallest * 1e3:.2f}")
         print(f"spacing_error_pct = {100 * abs(smallest - slice_smallest) / slice_smallest:.3f}")

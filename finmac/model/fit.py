@@ -175,6 +175,24 @@ def load(log):
     return Load(rows[:, 0], rows[:, 1] * 1e-15, rows[:, 2] * 1e-15, rows[:, 3] * 1e-15)
 
 
+@dataclass
+class Leak:
+    voltage: np.ndarray
+    current: np.ndarray   # DC current that the column path draws in the window's state, A; negative where it
+                          # is pulled up from VDD
+
+    def at(self, volts):
+        return np.interp(volts, self.voltage, self.current)
+
+
+def leak(log):
+    """The column path's leakage against voltage from the load run's 'leak' rows: voltage, current (A)."""
+    rows = increasing(records(log, "leak", 2), "leakage")
+    if np.any(np.abs(rows[:, 1]) > 1e-5):
+        raise FitError("leakage: a current above 10 uA is not a leak; the stair did not settle")
+    return Leak(rows[:, 0], rows[:, 1])
+
+
 # reference
 @dataclass
 class Reference:
@@ -203,6 +221,14 @@ def reference(log):
     if abs(held - previous) > 2e-3:
         raise Unsettled(f"the held level still moves by {(held - previous) * 1e3:.1f} mV a cycle")
     return Reference(supply, window, start, idle, evaluated, held, previous, taps)
+
+
+def hold(log):
+    """Time from the window's end to the strobe (s), in which the level rests on the converter input."""
+    (value,), = records(log, "hold", 1)[-1:]
+    if not 0 < value < 20e-9:
+        raise FitError(f"hold of {value * 1e9:.3g} ns: the window's end or the strobe was not found")
+    return float(value)
 
 
 # comparator offset

@@ -25,12 +25,14 @@ def discharge(start, window, rate, capacitance, steps=STEPS):
     return volts
 
 
-def level(rows, code, start, window, stack, trimdac, capacitance):
-    """Level k = start less k read stacks and the TRIM code's current over the window, less their edge charge.
+def level(rows, code, start, window, stack, trimdac, capacitance, hold=0.0, leak=None):
+    """Level k = start less k read stacks and the TRIM code's current over the window, less their edge charge,
+    moved by the path's leakage from the window's end to the strobe.
 
     This is VDD - k dV - (TRIM/8) dV with dV = I_stack T_WIN / C_RBL, taken with the current and the capacitance at
     each voltage the node passes, so the bow of the levels comes out of the stack's current curve and the load.
-    The k stacks share the column's footer, whose rise k R I takes a fraction of each stack's current.
+    The k stacks share the column's footer, whose rise k R I takes a fraction of each stack's current. In the
+    hold, dV/dt = -I_leak(V) / C(V); leakage from VDD lifts the level at ff.
     """
     def rate(volts):
         each = stack.at(volts)
@@ -38,11 +40,15 @@ def level(rows, code, start, window, stack, trimdac, capacitance):
 
     end = discharge(start, window, rate, capacitance)
     edge = rows * stack.edge(end) + trimdac.edge_charge(code, end)
-    return end - edge / capacitance(end)
+    after = end - edge / capacitance(end)
+    if leak is None or hold <= 0:
+        return after
+    return discharge(after, hold, leak.at, capacitance, steps=20)
 
 
-def levels(code, start, window, stack, trimdac, capacitance):
-    return np.array([level(rows, code, start, window, stack, trimdac, capacitance) for rows in range(LEVELS)])
+def levels(code, start, window, stack, trimdac, capacitance, hold=0.0, leak=None):
+    return np.array([level(rows, code, start, window, stack, trimdac, capacitance, hold, leak)
+                     for rows in range(LEVELS)])
 
 
 def ladder(top, bottom, residual=None):
