@@ -5,7 +5,7 @@ The five sign-off corners tie the transistor corner to one end of the supply and
 set of passives. ss runs at 1.08 V and -40 C with high rppd and MIM values (wcs), and ff at 1.32 V and 85 C with
 low ones (bcs). Several blocks of FINMAC depend on those pairings. ctrl times every phase with rppd and MIM delay
 stages but ends WIN on a timing bitline of read stacks, the boost capacitor is a MIM against MOS and wire load, and
-the preamps, the buffer and the ladder take their currents from rppd. We therefore ran each block's shortest bench
+the preamps, the buffer and the ladder take their currents from rppd. Each block's shortest bench therefore ran
 once at five crossings that the specification's ranges allow, to see whether a block stops working or misses a row
 once the pairings are broken.
 
@@ -312,8 +312,8 @@ Comparator speed and kick at slow crossings (a and d)
 
 Bow at the bottom of the range (d)
   With low passives the slow slice swings further (first step 81.5 mV, 79.2 mV at ss), so level 7 falls to
-  0.518 V (0.48 of VDD, 0.534 V at ss) and the last step is 0.855 of the first (budget 0.9, 0.86 at ss). We read
-  it as the mux's time constant rising at the bottom of its range at ss, a range that the lower level reaches
+  0.518 V (0.48 of VDD, 0.534 V at ss) and the last step is 0.855 of the first (budget 0.9, 0.86 at ss). The cause
+  is read as the mux's time constant rising at the bottom of its range at ss, a range that the lower level reaches
   further into.
 
 Wordline width
@@ -340,7 +340,7 @@ On the circuit as it stands now
 -------------------------------
 
 After the runs above the preamp tail went from 8 uA to 5 uA, the ladder's top segment was graded, the timing
-bitline's read gates were tied to ENA and the column was drawn. We ran the mac slice and the comparator bench again
+bitline's read gates were tied to ENA and the column was drawn. The mac slice and the comparator bench ran again
 at the five crossings, with the extracted column and the same commands (``signoff sim ... mac comparator``). Every
 row still holds, and the hot fast crossings no longer leave a level next to a tap.
 

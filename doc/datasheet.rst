@@ -33,9 +33,10 @@ The host's trim search (finmac/trim.py) converts MAC 0 to 7 at 100b. Where every
 5 and 7 at 010b and MAC 0, 2, 4 and 6 at 110b, because a clean pass does not tell where the levels sit between their
 taps, and where exactly one of those probes fails it keeps the code one step from 100b towards the other. Where the
 first pass has errors, it halves its way towards the end of the range that corrects them. The search takes at most
-16 conversions. With the whole bench's trim pattern (column c holds c ones in rows 0 to 6 and column 8 + c holds
-7 - c), CSEL 0, 7, 1, 2, 3 converts every MAC value in five cycles, MAC 4, 5 and 6 on converter B, since the one
-TRIM code serves both converters; the other conversions of the search are one per cycle on converter A.
+16 conversions. With the whole bench's trim pattern (column c holds c ones in rows 0 to 6, and column 8 + c holds
+c + 4 for c below 4 and 7 - c above), CSEL 0, 7, 1, 2, 3 converts every MAC value in five cycles, MAC 4, 5 and 6 on
+converter B, since the one TRIM code serves both converters. The odd values then take two cycles (CSEL 1 and 3) and
+the even ones two (CSEL 0 and 2), because converter B reads a value of the same parity as converter A.
 
 In a write cycle the write wordline of the selected row opens for about 2 ns at ss. The column's NBL driver pulls
 the low write bitline to a node NEG, which a ground switch holds at 0 V until ctrl's NGND phase falls. The BST

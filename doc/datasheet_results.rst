@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from a signoff run's table; edit the generator, not this file.
 
-Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change documents and the write-margin tools, which CI does not run).
+Run: CI, bash .ci/run on a clean clone of commit 407ee8a (later commits change documents only).
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change d
      - met on the schematic
    * - Active power at 50 MHz
      - at most 600
-     - 586.3 uW at tt
+     - 582 uW at tt
      - met on the schematic
    * - Whole circuit at typical: pattern and MAC code errors after trim
      - at most 0
@@ -67,15 +67,15 @@ Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change d
      - met on the schematic
    * - Model minimum level spacing against the transistors'
      - at most 10
-     - 4.734 % (range 0.07 to 4.734, worst at ss)
+     - 4.716 % (range 0.094 to 4.716, worst at ss)
      - met on the schematic
    * - Model code errors after trim, 1,000 mismatch samples
      - at most 1
-     - 0.3406 % (range 0.0016 to 0.3406, worst at ss sample 2)
+     - 0.3711 % (range 0.0016 to 0.3711, worst at sf sample 2)
      - met on the schematic
    * - Model code errors before trim (stretch)
      - at most 5
-     - 2.5266 % (range 0 to 2.5266, worst at sf sample 1)
+     - 2.5164 % (range 0 to 2.5164, worst at sf sample 1)
      - met on the schematic (stretch)
    * - Self-checking sequencer bench failures (Icarus and Verilator)
      - at most 0

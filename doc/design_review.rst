@@ -29,8 +29,8 @@ tt unless a corner is named. A fix still open stands in signoff/pending.
    * - DR-4: CSEL 0 to 3 leaves half of each converter's comparators unexercised
      - medium
      - the whole bench converts CSEL 0, 7, 1, 2, 3 at the trim code (the search's first pass where it keeps the
-       centre code, else a pass after the search), so every MAC value passes through both converters, every
-       comparator of both fires and stays quiet, and every select bit toggles
+       centre code, else a pass after the search), so converter A reads MAC 0, 1, 2, 3 and 7 and converter B
+       MAC 4, 5, 6, 7 and 0, every comparator of both fires and stays quiet, and every select bit toggles
      - whole bench codes at five corners; planted fault flashb_tap (flash B's fifth comparator on TAP4), which
        the whole bench at tt catches (converter B read MAC 4 as 5 on a patched copy)
    * - DR-5: span errors (buffer offset, pedestal, load mismatch, bow) survive the common trim
@@ -175,9 +175,13 @@ Review of the drawn macro
    * - RV-11: CI took 446 CPU-minutes, over what a machine of two cores can run in 120 minutes
      - medium
      - relaxed tolerances and lighter operating points where a tight run agreed, the replica fault on the trim
-       bench at tt alone, the whole bench's centre pass of the trim search in five cycles on both converters;
-       .ci/run prints its CPU total. Not met: the clean-clone run of ebf0371 took 401.1 CPU-minutes, and the row
-       stands in signoff/pending with a profile of where the time goes (doc/failures.rst)
+       bench at tt alone, the whole bench's centre pass of the trim search in five cycles on both converters and
+       its odd and even probes in two, the write bench's operating point by direct Newton from its idle state;
+       .ci/run prints its CPU total. Not met after three recorded attempts: the clean-clone run of 3fcf146 took
+       431.7 CPU-minutes on a machine that ran the unchanged benches 22 % slower than the run of ebf0371
+       (401.1), about 353 at that run's speed; the runs of 760c60b and 407ee8a took 433.6 and 405.4 with the
+       same decks, and the row stands in signoff/pending with a profile of where the time goes
+       (doc/failures.rst)
      - .ci/run's CPU total, recorded in the README
    * - RV-12: wake.sp, retention.sp and whole.sp included the standard cells by a fixed kit path
      - low

@@ -317,6 +317,23 @@ Faster settings that did not hold
   - The model's capacitance deck under trapezoidal integration at 1 ns read the top stair at ff as 452 fF with the
     mux side above the whole path, and under Gear at 1 ns it read 0.3 % high, so it stays on Gear at 0.5 ns.
   - The model's slice now keeps two of the mac bench's eight idle cycles: the steps moved by 0.35 mV or less at ss.
+  - The model's capacitance deck with 15 ns of settling on each stair in place of 40 ns (675 ns against 900 ns) read
+    the stair at 0.486 V at ss as 307.4 fF against 280.4 fF and the one at 1.256 V at ff as 369.0 fF against
+    373.8 fF, because the slow nodes at the bottom of the range at ss and near VDD at ff are still moving. The stairs
+    keep their 100 ns.
+  - In a ten-cycle run of the model's reference deck the fifth cycle's held level lay 1.1 mV (nominal) and 1.06 mV
+    (mismatch sample 1) above the seventh's at ss, and VBOT 1.6 and 1.3 mV, against 0.3 mV or less at ff. The sixth
+    cycle, 1.0 mV or less from the seventh, saved 14 % of the deck's time points at ss but moved the untrimmed
+    code errors of ss sample 1 from 2.14 to 2.30 %, every shift away from the settled value (the seventh cycle is
+    still 0.9 mV from the tenth), so the deck keeps reading the seventh cycle.
+  - The sixteen idle row drivers of the model's reference deck cut to their read half (the devices that WIN sees,
+    112 devices fewer) ran the nominal ss deck in 86 s against 96 s, with the held level within 0.15 mV and the
+    window within 1.3 ps. In mismatch sample 1 at ss the held level moved by 7.3 mV and the replica bitline before
+    the sample by 16.5 mV, because the mismatch draws follow the netlist's order, so the replica, buffer and ladder
+    after the drivers got other draws. A deck that runs in the mismatch samples keeps its device list, since a cut
+    there changes the sample as well as the circuit.
+  - A 400 ps or 1 ns maximum step in the model's reference deck took its time points at ss from 2,476 to 2,409 and
+    2,366, with about 650 of them still rejected, and every figure within 0.2 mV. The deck keeps the 200 ps step.
 
 Whole bench on a denser write pattern
   The whole bench was run once outside CI on a second pattern (make wholedense): every row written, the bench's own
@@ -336,8 +353,36 @@ Reference ladder: a longer top segment, not made
   levels at ss and ff, and cut the model's code errors in the ss sample from 1.65 % to 0.63 %. The mac bench did
   not agree: the model's levels sat 6 mV (ss) to 20 mV (ff) below the slice's, so at ff the slice's levels were
   already 17 mV high against their taps, and lower taps would have cut its smallest margin below 10 mV. The ladder
-  was left as it was and the trim search was changed instead. The model's level offset against the slice is not
-  yet explained.
+  was left as it was and the trim search was changed instead. The model's level offset against the slice, as read
+  then, is taken up under 'Model: the level offset against the slice was read in the strobe's kick'.
+
+Model: the level offset against the slice was read in the strobe's kick
+  The model bench set the law's levels against the slice's levels as the spacing code reads them, at the STB rise.
+  There the strobe's edge has already lifted the converter input by 8 to 14 mV (11 mV at tt and ss), an edge that
+  the law has no term for, so the law seemed to sit 6 mV (ss) to 20 mV (ff) below the transistors. The bench now
+  reads the slice's levels 50 ps before STB first passes a twentieth of VDD and prints them with the kick and the
+  offset per MAC value; the spacing row still reads its steps at the STB rise, where the kick is common to every
+  level. With the path's DC leakage taken from the load run's stairs and applied from the window's end to the
+  strobe (6.9 ns at ff, 5.9 at tt, 3.7 at ss), the nominal model runs of the CI run of 760c60b give 1.1 to 9.4 mV above the slice at tt,
+  2.0 to 8.9 mV above at ss, -0.9 to 9.0 mV at sf, 3.4 to 12.1 mV above at fs and 8.9 to 11.9 mV below at ff. The leakage is -90 nA at level 7 at ff and moves the levels
+  by 1.7 mV; the slice's input there rises by about 1.5 mV/ns through the hold, while the preamps' own nodes settle
+  within 2 ns of the window's end. A probe of the ff slice (MAC 7, its first pass) found the rest: the precharge
+  release lifts mux A's seven unselected inputs to 1.36 to 1.37 V, 40 to 50 mV above VDD and above the gates of
+  their 24 um PMOS switches, which sit at VWL. Those switches then conduct weakly at 85 C, and the unselected
+  bitlines sag by about 5 mV/ns into the selected input through the hold. In the macro that coupling depends on
+  the other columns' data (an unselected column at MAC 0 sits at the pedestal; a lower one turns its switch off
+  harder), and the law has no term for it. The growth by about 1.2 mV a row at tt and ss follows the window.
+  Probes of the tt and ss slices put WINC and RWL0 high for 1.896 ns (tt) and 2.452 ns (ss) at the first MAC 0,
+  within 2 ps of each other, against 1.879 ns and 2.435 ns in the reference deck that gives the law its one window,
+  and 16 ps (tt) and 31 ps (ss) longer again at MAC 7: 0.7 to 0.9 % more charge per row at MAC 0 and 1.7 to 2.0 %
+  at MAC 7, which is about the growth seen. The reference deck's trimdac at 100b, as the slice runs it, in place of
+  000b lengthened that deck's window by 3 ps at tt (1.8821 against 1.8792 ns, a run outside CI), so the trim code's
+  load on WINC is not the cause. A third probe of the tt slice traced the growth to VWL, the header rail of the row
+  drivers and of the timing bitline's own driver: at each window's rise it stands at 1.199 V at MAC 0 and falls by
+  about 4 mV a row to 1.170 V at MAC 7 (whether its header or the rows' load sets that droop was not probed), and
+  the timing bitline trips 7 ps later at MAC 7 than at MAC 0. In the macro each row drives sixteen columns, not one, so that droop and
+  the growth of the window may be larger there than in the slice. Why the slice's window is 16 ps longer than the
+  reference deck's at MAC 0 is not yet traced. Both terms stay open.
 
 CI time: what a bench costs, and a tolerance that did not hold
   The CPU budget was missed a second time (425.5 CPU-minutes on the last full run). A profile of the whole bench at
@@ -370,14 +415,59 @@ CI time: what a bench costs, and a tolerance that did not hold
   -25.2 mV at ff, where the smallest tap margin at TRIM 100b fell from 15.1 to 11.8 mV, and the retention current
   rose from 1.4954 to 1.4958 uA. The switch was left as it was.
 
+  In the third attempt the whole bench's converter-B columns hold c + 4 ones for c below 4 and 7 - c above, in place
+  of 7 - c for every c, so that converter B reads a MAC value of the same parity as converter A. The search's odd and
+  even probes then take two cycles each in place of four, and the centre pass reads the same values on each
+  converter as before. At tt the run took 26 cycles against 30 and 1,285 s against 1,575 s in the last CI (on a
+  machine with less load), kept TRIM 011b with 0 errors, and drew 582.0 uW against 586.3 uW. At ff it took 26
+  cycles against 30 with the same code. At ss the search now ends at TRIM 011b in place of 100b, since MAC 7 at 010b
+  is read on converter B, which reads it right, where converter A read 6, so that run adds a pass after the search
+  and takes 26 cycles against 25. Every run gave 0 errors.
+
+  The clean-clone CI run of 3fcf146, with the changes of this attempt, passed both configurations and took
+  431.7 CPU-minutes. The mac and trim benches, which had not changed, took 22 % longer than in the run of ebf0371,
+  and scaled by them the run stands at about 353 CPU-minutes of that run's speed: the whole bench 7,439 s against
+  an expected 8,860 s, the write bench 3,168 s against 4,246 s. The budget of 200 stays out of reach with every
+  row, corner and sample kept.
+
+  The write bench's operating point now starts from the idle state at the clock low (benches/write_idle.sp, a .nodeset
+  on 270 nodes with the logic at 0 or VDD and the bias, timing bitline and stack nodes at fractions of VDD read at ss,
+  1.08 V). Direct Newton converges there in 7 to 15 iterations at ss, tt and ff, where gmin stepping took 190 to 370,
+  and the clock now rises at 0.25 ns instead of 1 ns, which saves 15 of 258 time points. Over 20 samples at 1.08 V and
+  20 at 1.0 V every wwl_ns and flip_ns stayed within 0.012 ps, with no failure or upset, and ss sample 1 took 940
+  Newton iterations against 1,292 and 7.2 s of CPU against 10.5 s. What was tried and not kept:
+
+  - Logic levels alone as nodesets (about 400 nodes) left direct Newton diverging, so gmin stepping ran after its 100
+    iterations and the operating point took 434. Newton needs the timing bitline load's preamp copies and tap
+    ladder near their analog levels as well.
+  - The eighteen precharge copies on PREB as one MIM of the same charge (10.3 fF each at tt, 9.5 to 11.0 fF from ss
+    to ff) would remove 2 % of the devices. Every device after them then draws other mismatch values, though, so no
+    sample can be held to its old figures (sample 1's slower flip moved from 0.463 to 0.408 ns). They stay.
+  - vntol 1e-5 and abstol 1e-10 cut the transient's iterations by 1 % and 0.1 %.
+  - The tail stays at 9.5 ns after the clock rise, since WEN closes only about 9.2 ns after it at ss, 1.0 V.
+
+  The wake bench now stops at 704 ns, 2 ns after its second window, and reads the bits at 703 ns in place of
+  707 ns. Its waveforms up to 704 ns are the same to the last digit, and it takes 1.4 % fewer time points at ss
+  (10,760) and 1.5 % at ff (11,695). Two shorter timelines did not hold at ss. With every event 20 ns earlier (the power-up reset released
+  3 ns before the first clock rise, PD falling 1.1 ns after it) and the same end, the run had 3.4 % fewer time
+  points at ss and 3.8 % at ff, and VBOT agreed with today's to 0.2 mV up to the buffer's overshoot and to
+  0.6 mV after it. The first window's settling at ss still moved from 172.4 to 171.1 ns, and to
+  173.5 ns when the idle drivers of WROWX, TRIM0, TRIM1 and WDS were also moved onto the row inputs' driver. At the
+  edge of the 10 mV band the worst trace closes its error by only about 0.25 mV a nanosecond at ss, so a few
+  tenths of a millivolt of integration scatter moves that figure by more than a nanosecond. At ff every figure
+  agreed (145.0 to 144.9 ns, 115.3 ns, 0.8724 to 0.8728 VDD). Moving the reset pulse 20 ns earlier as well, so
+  that the hold capacitor takes one sample after the single-clock power-down in place of two, settled the second
+  window at ss in 183.8 ns against 186.4 ns, because the second wake-up then starts from another hold level.
+  The reset pulse stays 84 ns after PD falls.
+
 ctrl: NGND 0.25 ns after WWL, not made
   The review asked for NGND to fall once the low write bitline is at ground, 0.2 to 0.3 ns after WWL rises, with BST
   0.1 to 0.2 ns later, so that the boost would help a weak cell while it flips. The low bitline is not at ground
   that early. The cell's pull-up still drives it, and at 0.25 ns it sits 54 to 90 mV above ground at ss and sf (the
   write-0 column still 63 to 70 mV at 0.4 ns). Once the ground switch opens, that current charges the floating NEG,
-  and the boost couples only about 0.2 ns after BST, through the nbl's own buffer. We drove NGND and BST in the nbl
-  bench from ideal sources at set delays after WWL (at the present timing they gave the bench's undershoot within
-  3 mV). At 0.25 and 0.40 ns the low bitline rose to about 250 mV before the boost, and the undershoot of the
+  and the boost couples only about 0.2 ns after BST, through the nbl's own buffer. NGND and BST in the nbl
+  bench were driven from ideal sources at set delays after WWL (at the present timing they gave the bench's
+  undershoot within 3 mV). At 0.25 and 0.40 ns the low bitline rose to about 250 mV before the boost, and the undershoot of the
   write-0 column was -11 mV at ss, -9 mV at sf, -64 mV at tt and -93 mV at ff against the row's -100 mV (fs gave
   -134 mV). The write got worse as well. In a copy of the write bench with the same sources, 5 of 200 samples at ss
   1.0 V did not flip (none at the present timing), and the slowest flip at 1.08 V took 0.99 ns against 0.53 ns. NGND

@@ -41,7 +41,7 @@ of the bench is a schematic; every bench that holds the column simulates its ext
 
 <!-- results: written by tools/results_table.py -->
 
-Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change documents and the write-margin tools, which CI does not run).
+Run: CI, bash .ci/run on a clean clone of commit 407ee8a (later commits change documents only).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -55,13 +55,13 @@ Run: CI, bash .ci/run on a clean clone of commit ebf0371 (later commits change d
 | Power-down release to the ladder within 10 mV | at most 200 | 186.4 ns (range 115.3 to 186.4, worst at ss) | met on the schematic |
 | Retained bits lost across power-down and wake-up | at most 0 | 0 at tt | met on the schematic |
 | Retention current in power-down | at most 1.5 | 1.4954 uA at ff | met on the schematic |
-| Active power at 50 MHz | at most 600 | 586.3 uW at tt | met on the schematic |
+| Active power at 50 MHz | at most 600 | 582 uW at tt | met on the schematic |
 | Whole circuit at typical: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Whole circuit at every corner: pattern and MAC code errors after trim | at most 0 | 0 at tt | met on the schematic |
 | Phase margin of the replica buffer loop with its ladder load | at least 45 | 64.27 deg (range 64.27 to 74.413, worst at ff) | met on the schematic |
-| Model minimum level spacing against the transistors' | at most 10 | 4.734 % (range 0.07 to 4.734, worst at ss) | met on the schematic |
-| Model code errors after trim, 1,000 mismatch samples | at most 1 | 0.3406 % (range 0.0016 to 0.3406, worst at ss sample 2) | met on the schematic |
-| Model code errors before trim (stretch) | at most 5 | 2.5266 % (range 0 to 2.5266, worst at sf sample 1) | met on the schematic (stretch) |
+| Model minimum level spacing against the transistors' | at most 10 | 4.716 % (range 0.094 to 4.716, worst at ss) | met on the schematic |
+| Model code errors after trim, 1,000 mismatch samples | at most 1 | 0.3711 % (range 0.0016 to 0.3711, worst at sf sample 2) | met on the schematic |
+| Model code errors before trim (stretch) | at most 5 | 2.5164 % (range 0 to 2.5164, worst at sf sample 1) | met on the schematic (stretch) |
 | Self-checking sequencer bench failures (Icarus and Verilator) | at most 0 | 0 at tt | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 at tt | met |
 | Routing violations of the sequencer (OpenROAD, sg13g2_stdcell) | at most 0 | 0 at tt | met |
@@ -136,7 +136,7 @@ window, so part of that spread is common to the levels and the taps. doc/level_s
 | retention | the macro entering power-down from the PD pin (three CLK rises, then CLK stopped), every cell at one and a checkerboard, each block group on its own supply, run by finmac/retention.py | idd_ua and each group's current (doc/retention.rst) |
 | buffer | the buffer with its ladder and bias load, loop broken at the inverting input | phase_margin_deg, tail voltage |
 | comparator | one comparator on a slow ramp, and a flash's seven on a shared precharged node | offset_mv, decision_ns, kick_mv, memory_mv, tail_mv |
-| model | block runs (read current, capacitances, comparator population, noise, trim step, taps) and the first pass of the slice (MAC 0 to 7), then the Python model | spacing_error_pct, code_error_pct, untrimmed_error_pct |
+| model | block runs (read current, capacitances and leakage, comparator population, noise, trim step, taps, hold time) and the first pass of the slice (MAC 0 to 7), then the Python model | spacing_error_pct, code_error_pct, untrimmed_error_pct, level_offset_mv (the law against the slice before the strobe's edge) |
 | logic | rtl/tb: the self-checking testbench in Icarus and Verilator, and the reset test in Icarus | failures, unknown_outputs |
 | flow | the sequencer through OpenROAD-flow-scripts on sg13g2_stdcell to routing, timed at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns |
 | nbl (column.toml) | the nbl bench on the drawn column alone, with DRC and LVS | undershoot_mv |
@@ -149,13 +149,16 @@ The host-stepped trim and whole benches and the retention bench run at reltol 1e
 currents, not levels; the write bench and the model's offset deck run at 3e-4. Each relaxed setting was compared
 with a run at 1e-4 (doc/failures.rst).
 
-Run time of each bench in the last CI run (commit ebf0371, a clean clone on 8 cores; seconds from a run's deck to its
-last log line, summed over its runs, by tools/bench_times.py): whole 7239 s over 5 runs, wake 4260 s over 5, write
-3469 s over 400, model 3090 s over 15, mac 2328 s over 5, trim 1546 s over 5, retention 535 s, nbl 65 s (and again
-in column.toml), flow 62 s, buffer 21 s, logic 10 s. The planted faults took 1,067 s of wall time (the whole bench
-and the trim bench once each, at tt). .ci/run took 4,234 s of wall time and 401.1 CPU-minutes (user plus system,
-from bash's times), against the 200 that a machine of two cores needs to finish in 120 minutes, so the budget is
-not met and stands in signoff/pending with the analysis in doc/failures.rst.
+Run time of each bench in the last CI run (commit 407ee8a, a clean clone on 8 cores; seconds from a run's deck to its
+last log line, summed over its runs, by tools/bench_times.py): whole 6780 s over 5 runs, wake 4151 s over 5, write
+3343 s over 400, model 3150 s over 15, mac 2777 s over 5, trim 1842 s over 5, retention 519 s, nbl 85 s (and again
+in column.toml), flow 44 s, buffer 17 s, logic 7 s. The model runs its block decks side by side, so its CPU time is
+larger than these spans. The planted faults took 1,184 s of wall time (the whole bench and the trim bench once each,
+at tt). .ci/run took 4,445 s of wall time and 405.4 CPU-minutes (user plus system, from bash's times), against the
+200 that a machine of two cores needs to finish in 120 minutes. The run of 760c60b, with the same decks, took 433.6
+CPU-minutes (its mac bench 3,135 s), and the run of 3fcf146 431.7, so the machine's speed moves these figures by as
+much as the benches' own changes.
+The budget is not met and stands in signoff/pending with the analysis in doc/failures.rst.
 
 ## Layout of the project
 
