@@ -156,17 +156,31 @@ The failing samples against the offset (left), and the flip time of the nominal 
 
 .. image:: write_margin.png
 
+Limitations
+-----------
+
+At ff and 85 C the converter input depends on the other columns of its mux. Their bitlines pass beyond the rails
+in the window (a column of zeros is lifted above VDD by the wordline edge, a column of ones falls below ground at
+its fall), and the unselected switches then conduct in weak inversion. In a probe of the slice with seven more
+extracted columns on mux A (outside CI), level 7 moved by 20.9 mV between the seven holding ones and holding
+zeros, about a quarter of a step; at tt and ss by 1.1 mV or less. The whole bench's 0 code errors hold for its
+own pattern; other data at ff can take a level that close to a tap, and this release does not cover that case.
+
+The slice behind the mac, trim and wake benches drives each read wordline into one column, where a row of the
+macro carries sixteen. In probes with the full row load, level 7 sat 12.5 mV (tt) and 15.2 mV (ss) higher, and
+the replica about 13 mV below it. The whole bench holds the real rows and its codes are the macro's.
+
 Plots
 -----
 
 The MAC transfer of the slice at the five corners: the levels at the strobe (dots) and the seven thresholds
-(dashes), from the mac bench of the CI run (extracted column, schematic converters), made by
+(dashes), from the mac bench of the CI run of af3589e (extracted column, schematic converters), made by
 ``python3 -m tools.plot_transfer build/signoff/finmac/spec/mac``.
 
 .. image:: transfer.png
 
 The NBL write at tt: the write wordline, NGND, BST, the low write bitline (in mV) and the written cell, from the
-nbl bench of the CI run (extracted column), made by ``python3 -m tools.plot_waves``.
+nbl bench of the CI run of af3589e (extracted column), made by ``python3 -m tools.plot_waves``.
 
 .. image:: nbl_write.png
 
@@ -177,12 +191,12 @@ above shows that the boost does not rescue a slower cell either. The table is in
 
 .. image:: write_sweep.png
 
-The wake-up at tt from the PD release to READY, with VBOT and the lowest tap, from the wake bench of the CI run
-(the sequencer as sg13g2_stdcell transistors). The ladder is within 10 mV 170.3 ns after PD falls, and READY follows
+The wake-up at tt from the PD release to READY, with VBOT and the lowest tap, from the wake bench of the CI run of af3589e
+(the sequencer as sg13g2_stdcell transistors). The ladder is within 10 mV 170.4 ns after PD falls, and READY follows
 219 ns (11 clocks) after the release, so a host that waits for READY never reads a settling ladder.
 
 .. image:: wake.png
 
-The drawn column, 10.8 um by 105.7 um, with the NBL driver and the precharge at the bottom.
+The drawn column, 10.80 um by 116.04 um, with the NBL driver, the precharge and the read-ground footer below the sixteen cells.
 
 .. image:: column_layout.png

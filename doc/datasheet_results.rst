@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from a signoff run's table; edit the generator, not this file.
 
-Run: CI, bash .ci/run on a clean clone of commit 407ee8a (later commits change documents only).
+Run: CI, bash .ci/run on a clean clone of commit af3589e.
 
 .. list-table::
    :header-rows: 1

@@ -79,9 +79,10 @@ Second review
      - wake bench starts with CH at 0 V and releases PD 1.1 ns after a CLK rise: 159.5 ns at tt
    * - W-2: the retention row left out the sequencer's clock and leakage current
      - medium
-     - CLK must stop low two cycles after PD rises; the retention bench holds the sequencer synthesised onto
-       sg13g2_stdcell as transistors (0.20 uA of the 3.44 uA at ff)
-     - retention bench at ff (row not met, listed)
+     - CLK runs for three rises after PD rises and then stops low; the retention bench gives exactly those three
+       rises and holds the sequencer synthesised onto sg13g2_stdcell as transistors on its own source (0.200 uA of
+       the macro's 1.495 uA at ff, doc/retention.rst)
+     - retention bench at ff, idd_ua and the sequencer's row of the group table
    * - W-3: writes just after PD falls were lost without a sign to the host
      - medium
      - writes are accepted from the third CLK rise after PD falls, and ctrl takes EN only at a CLK rise; the whole
@@ -231,3 +232,27 @@ Review of the read-ground plan
        with RWL, WWL and the selects clamped from OFF; a 40 um by 0.5 um header over each flash; the rblload tail
        copies and the preamp tails stacked with a short device
      - retention bench group table
+
+Found in the design's own runs
+------------------------------
+
+Faults that the project's own probes found after the reviews above, outside CI. Both stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The slice's read wordlines carry one column, where a row of the macro carries sixteen (about 2.5 fF against
+       40 fF), so the slice's level 7 sits 10 to 15 mV low and its replica error is off by 8 to 13 mV
+     - medium
+     - not made: the load in the slice, with a matching load on WINC, was tried and stopped the trim bench at ss
+       and moved the model's spacing error (doc/failures.rst)
+     - probes of the mac slice at tt, ss and ff outside CI; the whole bench holds the real rows
+   * - At ff the mux's unselected switches leak the other columns' bitlines into the selected input, moving level 7
+       by up to 20.9 mV with the other columns' data
+     - high
+     - not made: needs isolation in the off switches
+     - probes of the mac slice with seven more columns on mux A at tt, ss and ff outside CI

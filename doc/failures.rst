@@ -476,3 +476,34 @@ ctrl: NGND 0.25 ns after WWL, not made
   of an RC stage, so taking XNGA's input off it shortened the wordline by 0.14 ns at ss. The timing was left as it
   was. A boost that serves a flipping cell needs a change in the nbl (a larger or faster boost that couples as the
   switch opens), not in ctrl.
+
+Slice: read wordlines that carry one column
+  Each RWL of the slice drives one column, where a row of the macro carries sixteen. One extracted column's access
+  gate and RWL wire take 2.55 fF with a one and 2.46 fF with a zero at tt, so a macro row carries about 40 fF and
+  the slice's about 2.5 fF. With the other fifteen columns added as 37.7 fF on every RWL (schematic column, outside
+  CI), level 7 rose by 10.5 mV at ff and by 14.3 mV at ss, and the replica error moved from -7.3 to -15.8 mV (ff)
+  and from +13.8 to +0.6 mV (ss): the slower RWL edges shorten the cells' window, while WINC, the replica's window
+  copy, carries only its seven stacks (2.7 fF) and the two trimdacs (10.4 fF). A matching load on WINC (27 fF, with trimdac B's 5.2 fF) gave
+  -7.4 and +14.1 mV, the slice's figures without the load. With the extracted column, the load and seven more
+  columns on mux A, level 7 sat 12.5 mV (tt) and 15.2 mV (ss) above the CI run's slice and the replica error was
+  -14 mV (tt) and -13 mV (ss). The whole bench holds the sixteen real columns and is not affected.
+
+  The load was tried in the slice with trimdac B's 5.2 fF on WINC and was not kept. The trim bench then gave 0 code
+  errors after trim at tt, ff, sf and fs, but stopped at ss with "timestep too small" at 175.9 ns (reltol 1e-3).
+  The model's spacing error at ss rose from 4.7 % to 8.0 %, since the law takes the window of WINC for the columns
+  as well, and the model's load deck found no operating point at ss, mismatch sample 2, once VBOT from the
+  reference deck had moved. The slice keeps its one column until those three are resolved; the open item stands in
+  signoff/pending.
+
+Mux: the unselected switches leak at ff
+  In the slice with seven more extracted columns on mux A and every RWL at a macro row's load (outside CI), level 7
+  sat 20.9 mV lower at ff (MAC 1: 10.6 mV) when the seven columns held ones than when they held zeros; at tt and
+  ss the two patterns agreed within 1.1 mV. A column whose cells hold zeros floats at its precharge level, and the
+  RWL edge lifts it through the access devices to 1.40 V (schematic columns, ff), above the unselected PMOS
+  switches' gates at VWL, which droops to 1.27 V in the window. A column of ones falls to ground and then to
+  -0.09 V at the RWL's fall, below the unselected NMOS switches' gates at ground. Either way the seven 24 um PMOS or
+  2 um NMOS switches conduct in weak inversion at ff, 85 C and move the selected input in the window and in the
+  hold. The whole bench's pattern gives 0 code errors at five corners, but data written after the trim search can
+  move a level at ff by about a quarter of a step. A fix needs isolation in the off switches (a T switch with a
+  clamped middle node, or footers gated by the column select); it was not made, and the item stands in
+  signoff/pending.

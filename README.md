@@ -41,7 +41,7 @@ of the bench is a schematic; every bench that holds the column simulates its ext
 
 <!-- results: written by tools/results_table.py -->
 
-Run: CI, bash .ci/run on a clean clone of commit 407ee8a (later commits change documents only).
+Run: CI, bash .ci/run on a clean clone of commit af3589e.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
