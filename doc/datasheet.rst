@@ -130,7 +130,9 @@ just below it and then halves the last step down to 5 mV or less. Each point is 
    signoff sim signoff/finmac.toml write --corner ss --schematic --at vdd=1.08 --at temp=-40 \
      --at boost=B --at negoffset=X --samples 40 -j 3
 
-in the copy. The sweep was 416 runs and took 4,246 CPU-seconds (71 minutes).
+in the copy. The sweep is 416 runs. On the present write bench (the clock rise at 0.25 ns, the operating point
+from the idle state) it gave the margins, failing samples and nominal edge of the table below, as on the earlier
+bench, in 2,837 CPU-seconds (47 minutes) against 4,246.
 
 Schematic column, ss, 1.08 V, -40 C, 40 mismatch samples:
 

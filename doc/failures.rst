@@ -489,7 +489,8 @@ Slice: read wordlines that carry one column
   -14 mV (tt) and -13 mV (ss). The whole bench holds the sixteen real columns and is not affected.
 
   The load was tried in the slice with trimdac B's 5.2 fF on WINC and was not kept. The trim bench then gave 0 code
-  errors after trim at tt, ff, sf and fs, but stopped at ss with "timestep too small" at 175.9 ns (reltol 1e-3).
+  errors after trim at tt, ff, sf and fs, but stopped at ss with "timestep too small" at 175.9 ns (reltol 1e-3;
+  at 1e-4 it ran through with TRIM 011b and 0 errors after trim).
   The model's spacing error at ss rose from 4.7 % to 8.0 %, since the law takes the window of WINC for the columns
   as well, and the model's load deck found no operating point at ss, mismatch sample 2, once VBOT from the
   reference deck had moved. The slice keeps its one column until those three are resolved; the open item stands in
