@@ -162,11 +162,12 @@ Limitations
 -----------
 
 At ff and 85 C the converter input depends on the other columns of its mux. Their bitlines pass beyond the rails
-in the window (a column of zeros is lifted above VDD by the wordline edge, a column of ones falls below ground at
+in the window (a column of zeros is lifted above VDD by the wordline's rise, a column of ones falls below ground at
 its fall), and the unselected switches then conduct in weak inversion. In a probe of the slice with seven more
 extracted columns on mux A (outside CI), level 7 moved by 20.9 mV between the seven holding ones and holding
 zeros, about a quarter of a step; at tt and ss by 1.1 mV or less. The whole bench's 0 code errors hold for its
-own pattern; other data at ff can take a level that close to a tap, and this release does not cover that case.
+own pattern; other data at ff can move a level by that much towards a tap, and the whole macro has run other
+data only at tt (make wholedense, outside CI).
 
 The slice behind the mac, trim and wake benches drives each read wordline into one column, where a row of the
 macro carries sixteen. In probes with the full row load, level 7 sat 12.5 mV (tt) and 15.2 mV (ss) higher, and

@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from a signoff run's table; edit the generator, not this file.
 
-Run: CI, bash .ci/run on a clean clone of commit af3589e.
+Run: CI, bash .ci/run on a clean clone of commit f07bb62 (later commits change documents only).
 
 .. list-table::
    :header-rows: 1

@@ -178,11 +178,9 @@ Review of the drawn macro
      - relaxed tolerances and lighter operating points where a tight run agreed, the replica fault on the trim
        bench at tt alone, the whole bench's centre pass of the trim search in five cycles on both converters and
        its odd and even probes in two, the write bench's operating point by direct Newton from its idle state;
-       .ci/run prints its CPU total. Not met after three recorded attempts: the clean-clone run of 3fcf146 took
-       431.7 CPU-minutes on a machine that ran the unchanged benches 22 % slower than the run of ebf0371
-       (401.1), about 353 at that run's speed; the runs of 760c60b and 407ee8a took 433.6 and 405.4 with the
-       same decks, and the row stands in signoff/pending with a profile of where the time goes
-       (doc/failures.rst)
+       .ci/run prints its CPU total. Not met after three recorded attempts: the clean-clone run of f07bb62 took
+       377.7 CPU-minutes, and runs of the same decks 405.4 to 433.6 as the machine's load and speed varied; the
+       row stands in signoff/pending with a profile of where the time goes (doc/failures.rst)
      - .ci/run's CPU total, recorded in the README
    * - RV-12: wake.sp, retention.sp and whole.sp included the standard cells by a fixed kit path
      - low

@@ -363,7 +363,7 @@ Model: the level offset against the slice was read in the strobe's kick
   reads the slice's levels 50 ps before STB first passes a twentieth of VDD and prints them with the kick and the
   offset per MAC value; the spacing row still reads its steps at the STB rise, where the kick is common to every
   level. With the path's DC leakage taken from the load run's stairs and applied from the window's end to the
-  strobe (6.9 ns at ff, 5.9 at tt, 3.7 at ss), the nominal model runs of the CI run of 760c60b give 1.1 to 9.4 mV above the slice at tt,
+  strobe (6.9 ns at ff, 5.9 at tt, 3.7 at ss), the nominal model runs of the CI run of af3589e give 1.1 to 9.4 mV above the slice at tt,
   2.0 to 8.9 mV above at ss, -0.9 to 9.0 mV at sf, 3.4 to 12.1 mV above at fs and 8.9 to 11.9 mV below at ff. The leakage is -90 nA at level 7 at ff and moves the levels
   by 1.7 mV; the slice's input there rises by about 1.5 mV/ns through the hold, while the preamps' own nodes settle
   within 2 ns of the window's end. A probe of the ff slice (MAC 7, its first pass) found the rest: the precharge
@@ -424,7 +424,7 @@ CI time: what a bench costs, and a tolerance that did not hold
   is read on converter B, which reads it right, where converter A read 6, so that run adds a pass after the search
   and takes 26 cycles against 25. Every run gave 0 errors.
 
-  The clean-clone CI run of 3fcf146, with the changes of this attempt, passed both configurations and took
+  A clean-clone CI run with that pattern passed both configurations and took
   431.7 CPU-minutes. The mac and trim benches, which had not changed, took 22 % longer than in the run of ebf0371,
   and scaled by them the run stands at about 353 CPU-minutes of that run's speed: the whole bench 7,439 s against
   an expected 8,860 s, the write bench 3,168 s against 4,246 s. The budget of 200 stays out of reach with every
@@ -459,6 +459,9 @@ CI time: what a bench costs, and a tolerance that did not hold
   that the hold capacitor takes one sample after the single-clock power-down in place of two, settled the second
   window at ss in 183.8 ns against 186.4 ns, because the second wake-up then starts from another hold level.
   The reset pulse stays 84 ns after PD falls.
+
+  The clean-clone CI run of f07bb62 took 377.7 CPU-minutes with 4,194 s of wall time. The run of af3589e, with the
+  same decks and every figure the same, took 413.4 while other simulations shared the machine.
 
 ctrl: NGND 0.25 ns after WWL, not made
   The review asked for NGND to fall once the low write bitline is at ground, 0.2 to 0.3 ns after WWL rises, with BST
@@ -505,6 +508,8 @@ Mux: the unselected switches leak at ff
   -0.09 V at the RWL's fall, below the unselected NMOS switches' gates at ground. Either way the seven 24 um PMOS or
   2 um NMOS switches conduct in weak inversion at ff, 85 C and move the selected input in the window and in the
   hold. The whole bench's pattern gives 0 code errors at five corners, but data written after the trim search can
-  move a level at ff by about a quarter of a step. A fix needs isolation in the off switches (a T switch with a
-  clamped middle node, or footers gated by the column select); it was not made, and the item stands in
-  signoff/pending.
+  move a level at ff by about a quarter of a step. With the unselected PMOS gates pulled up from VDD in place of
+  VWL, so that they do not droop with the row drivers, the difference at level 7 fell only to 15.4 mV (a probe on
+  the extracted columns), since the idle bitline still rises to 1.39 V and a discharged one still falls below
+  ground. A fix needs isolation in the off switches (a T switch with a clamped middle node, or footers gated by
+  the column select); it was not made, and the item stands in signoff/pending.

@@ -41,7 +41,7 @@ of the bench is a schematic; every bench that holds the column simulates its ext
 
 <!-- results: written by tools/results_table.py -->
 
-Run: CI, bash .ci/run on a clean clone of commit af3589e.
+Run: CI, bash .ci/run on a clean clone of commit f07bb62 (later commits change documents only).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -149,15 +149,16 @@ The host-stepped trim and whole benches and the retention bench run at reltol 1e
 currents, not levels; the write bench and the model's offset deck run at 3e-4. Each relaxed setting was compared
 with a run at 1e-4 (doc/failures.rst).
 
-Run time of each bench in the last CI run (commit 407ee8a, a clean clone on 8 cores; seconds from a run's deck to its
-last log line, summed over its runs, by tools/bench_times.py): whole 6780 s over 5 runs, wake 4151 s over 5, write
-3343 s over 400, model 3150 s over 15, mac 2777 s over 5, trim 1842 s over 5, retention 519 s, nbl 85 s (and again
-in column.toml), flow 44 s, buffer 17 s, logic 7 s. The model runs its block decks side by side, so its CPU time is
-larger than these spans. The planted faults took 1,184 s of wall time (the whole bench and the trim bench once each,
-at tt). .ci/run took 4,445 s of wall time and 405.4 CPU-minutes (user plus system, from bash's times), against the
-200 that a machine of two cores needs to finish in 120 minutes. The run of 760c60b, with the same decks, took 433.6
-CPU-minutes (its mac bench 3,135 s), and the run of 3fcf146 431.7, so the machine's speed moves these figures by as
-much as the benches' own changes.
+Run time of each bench in the last CI run (commit f07bb62, a clean clone on 8 cores; seconds from a run's deck to its
+last log line, summed over its runs, by tools/bench_times.py): whole 6716 s over 5 runs, wake 4233 s over 5, model
+2883 s over 15, mac 2758 s over 5, write 2464 s over 400, trim 1774 s over 5, retention 528 s, nbl 68 s (and again
+in column.toml), flow 71 s, buffer 18 s, logic 9 s. The model runs its block decks side by side, so its CPU time is
+larger than these spans. The planted faults took 1,038 s of wall time (the whole bench and the trim bench once each,
+at tt). .ci/run took 4,194 s of wall time and 377.7 CPU-minutes (user plus system, from bash's times), against the
+200 that a machine of two cores needs to finish in 120 minutes. The run of af3589e, with the same decks and every
+figure the same, took 413.4 CPU-minutes while other simulations shared the machine, and earlier runs of the same
+decks took 405.4 and 433.6, so the machine's load and speed move these figures by as much as the benches' own
+changes.
 The budget is not met and stands in signoff/pending with the analysis in doc/failures.rst.
 
 ## Layout of the project
