@@ -252,5 +252,6 @@ Faults that the project's own probes found after the reviews above, outside CI. 
    * - At ff the mux's unselected switches leak the other columns' bitlines into the selected input, moving level 7
        by up to 20.9 mV with the other columns' data
      - high
-     - not made: needs isolation in the off switches
+     - not made: T switches with a clamped middle node held the two patterns within 1.6 mV at ff in a probe, at
+       the cost of a 19 mV lower level 0, smaller steps and twice the series resistance (doc/failures.rst)
      - probes of the mac slice with seven more columns on mux A at tt, ss and ff outside CI

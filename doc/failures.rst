@@ -511,5 +511,8 @@ Mux: the unselected switches leak at ff
   move a level at ff by about a quarter of a step. With the unselected PMOS gates pulled up from VDD in place of
   VWL, so that they do not droop with the row drivers, the difference at level 7 fell only to 15.4 mV (a probe on
   the extracted columns), since the idle bitline still rises to 1.39 V and a discharged one still falls below
-  ground. A fix needs isolation in the off switches (a T switch with a clamped middle node, or footers gated by
-  the column select); it was not made, and the item stands in signoff/pending.
+  ground. A probe with T switches, each switch twice in series with the middle node pulled to ground by a 0.5 um
+  NMOS while unselected, brought the two patterns within 1.6 mV at ff. The clamp's leakage then pulls the input
+  down by an amount that does not depend on the data (level 0 by 19 mV), the smallest step at ff fell from 73 to
+  68 mV, and the series resistance doubles where the mux is already slow at the bottom of the range at ss. It was
+  not run at ss and not made, and the item stands in signoff/pending.
