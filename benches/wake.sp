@@ -30,10 +30,11 @@ VDD VDD 0 {vdd}
 * host: clock rising at 5 ns + 20 ns n, reset at power-up with PD high
 VCLK clk_host 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 XDCLK clk_host CLK VDD 0 hostdrv
-* PD falls 1.1 ns after the rise of cycle 1, after a power-down since power-up. It rises 1.8 ns into the
-* write of cycle 15 and falls 1.1 ns after the rise of cycle 17, so the macro is powered down (OFF high)
-* for a single clock and the read grounds come back from part-way up.
-VPD pd_host 0 pwl(0 {vdd} 26.1n {vdd} 26.15n 0 306.8n 0 306.85n {vdd} 346.1n {vdd} 346.15n 0)
+* PD falls 0.5 ns after the rise of cycle 1, after a power-down since power-up, so the synchroniser takes it
+* almost a clock later, the slowest phase. It rises 1.8 ns into the write of cycle 15 and falls 1.1 ns after
+* the rise of cycle 17, so the macro is powered down (OFF high) for a single clock and the read grounds come
+* back from part-way up.
+VPD pd_host 0 pwl(0 {vdd} 25.5n {vdd} 25.55n 0 306.8n 0 306.85n {vdd} 346.1n {vdd} 346.15n 0)
 XDPD pd_host PD VDD 0 hostdrv
 * reset at power-up, and again at 430 ns with PD low
 VRSTN rstn_host 0 pwl(0 0 12n 0 12.05n {vdd} 430n {vdd} 430.05n 0 432n 0 432.05n {vdd})
@@ -121,9 +122,9 @@ let last = 703e-9
 meas tran ready_end find v(ready) at=$&last
 
 * READY after each release, to read against the ladder's settling
-meas tran ready_first when v(ready)=$&half rise=1 from=26.1n
+meas tran ready_first when v(ready)=$&half rise=1 from=25.5n
 meas tran ready_second when v(ready)=$&half rise=1 from=432n
-let ready_ns = (ready_first - 26.1n) * 1e9
+let ready_ns = (ready_first - 25.5n) * 1e9
 let ready_reset_ns = (ready_second - 432n) * 1e9
 echo "ready_ns = $&ready_ns"
 echo "ready_reset_ns = $&ready_reset_ns"
