@@ -57,6 +57,25 @@ XMF FOOT EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ foot switch, stacks with X
 XRZ D2 CZ VSS rppd w=0.5u l=12u b=0 $ nulling resistor, about 6 kohm
 XCC CZ VOUT cap_cmim w=20u l=20u $ 0.6 pF, slews VBOT at 13 mV/ns
 
+* power-down clamp
+* VBOT is held at VDD, so the ladder does not recharge through its top switch's leakage for tens of
+* microseconds after power-down entry, and every wake-up starts from the same point.
+XPC VOUT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* wake-up preset
+* With VBOT at VDD and D2 at ground, the first stage alone would need over 100 ns at ss, 85 C to move
+* the Miller capacitor's charge. For about 15 ns after EN rises, WAKE ties D2 to VOUT and adds a diode,
+* so VBOT drops to the output device's diode voltage and the loop takes over near its operating point.
+* The one-shot runs from EN itself, so every node of it sits at ground in power-down and draws nothing.
+XRW EN WDLY VSS rppd w=0.5u l=195u b=0 $ about 100 kohm
+XCW WDLY VSS cap_cmim w=12u l=12u $ 0.22 pF, 15 ns at tt, 20 ns at ss
+XPW WAKE WDLY EN VDD sg13_lv_pmos w=0.3u l=0.13u $ inverter on the EN rail
+XNW WAKE WDLY VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSW D2 WAKE VOUT VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, off with VDD across in power-down
+XMW VOUT VOUT WS VSS sg13_lv_nmos w=2.5u l=1u $ half the output device, pulls VBOT from VDD
+XSWA WS WAKE WM VSS sg13_lv_nmos w=1u l=0.13u $ stacked, leaks little in power-down
+XSWB WM WAKE VSS VSS sg13_lv_nmos w=1u l=0.13u
+
 .ends buffer_amplifier
 
 .subckt buffer VIN VOUT EN VBN VDD VSS
