@@ -89,7 +89,8 @@ Power-down and wake-up
 PD is synchronised to CLK, and EN follows it as a level once RST_N is high. EN falls at the second CLK rise after
 PD rises and ctrl registers it at the third, so CLK must run for those three rises before it stops. With EN low,
 ctrl holds the precharge on and every wordline and STB low, the buffer's bias and the ladder's top switch turn off,
-and the read gates of the timing bitline fall. A write under way when PD rises still completes.
+the buffer holds VBOT at VDD, and the read gates of the timing bitline fall. A write under way when PD rises still
+completes.
 
 Once both EN and ctrl's registered EN are low, ctrl raises OFF. OFF opens the header over the wordline drivers and
 the mux decode and the headers over both flash converters, clamps RWL, WWL, the mux selects and QA and QB low, and
@@ -97,9 +98,11 @@ turns the read-ground footers off, so each column's RVSS is pulled up to VDD. A 
 no channel under its gate, which at ff, 85 C removes about 6.5 nA of gate current per cell (doc/retention.rst).
 
 When PD falls, EN rises at the second CLK rise and OFF falls with it. The footers' gates rise through a 10 kOhm
-resistor over about 20 ns, so RVSS falls slowly and the stored ones keep at least 0.9 VDD, and RVSS is at ground
-before ctrl's first window a clock later. The buffer biases, the hold capacitor converges from VDD over a few
-cycles, and READY rises nine clocks after EN. The host must wait for READY before it trusts a code.
+resistor over about 20 ns, so RVSS falls slowly and the stored ones keep at least 0.87 VDD, and RVSS is at ground
+before ctrl's first window a clock later. When ctrl registers EN, the buffer biases and for about 15 ns ties its
+output device as a diode, so VBOT drops from VDD to near its working level within a few nanoseconds. The loop then
+follows the hold capacitor, which converges from VDD over a few cycles, and READY rises nine clocks after EN. The
+host must wait for READY before it trusts a code.
 
 Results
 -------

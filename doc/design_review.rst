@@ -234,7 +234,8 @@ Review of the read-ground plan
 Found in the design's own runs
 ------------------------------
 
-Faults that the project's own probes found after the reviews above, outside CI. Both stand in signoff/pending.
+Faults that the project's own probes found after the reviews above, outside CI. Those not fixed stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +256,7 @@ Faults that the project's own probes found after the reviews above, outside CI. 
      - not made: T switches with a clamped middle node held the two patterns within 1.6 mV at ff in a probe, at
        the cost of a 19 mV lower level 0, smaller steps and twice the series resistance (doc/failures.rst)
      - probes of the mac slice with seven more columns on mux A at tt, ss and ff outside CI
+   * - At ss, 1.08 V, 85 C the ladder settled 216.8 ns after PD fell, limit 200 ns
+     - low
+     - VBOT held at VDD in power-down, and a 15 ns one-shot diode-connects the output device at wake-up
+     - wake bench at ss and 85 C

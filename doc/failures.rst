@@ -516,3 +516,23 @@ Mux: the unselected switches leak at ff
   down by an amount that does not depend on the data (level 0 by 19 mV), the smallest step at ff fell from 73 to
   68 mV, and the series resistance doubles where the mux is already slow at the bottom of the range at ss. It was
   not run at ss and not made, and the item stands in signoff/pending.
+
+Buffer: wake-up past 200 ns at slow transistors and 85 C
+  At ss, 1.08 V, 85 C with wcs passives, a crossing of the specification's ranges, the wake bench's ladder came
+  within 10 mV 216.8 ns after PD fell, against 200 ns (the whole macro in a probe: 220.5 ns). Hot leakage held
+  VBOT near VDD through the power-down while the output device's gate D2 was clamped to ground, so the Miller
+  capacitor held about 1 V, where it holds about 0.13 V in operation. Once ctrl enabled the buffer, 59.5 ns after
+  the release, the first stage's few microamps took about 45 ns to lift D2 to the output device's threshold and
+  then slewed VBOT down at about 5 mV/ns. The wake bench ran only at the five sign-off corners, where ss is cold
+  and VBOT starts at 0.23 V, and the crossings had not included it.
+
+  The buffer now has a one-shot of about 15 ns from its enable, run from the enable line itself, that ties D2 to
+  VBOT and switches a diode onto VBOT, so VBOT falls to the output device's diode voltage in a few nanoseconds and
+  the loop takes over near its operating point. A tapering pull-up on D2 in place of the diode was tried in a probe
+  of the buffer and ladder and not kept, because its kick follows the corner (VBOT fell to 0.22 V at ff with a 1 um
+  device). With the preset alone the retention bench read 1.5008 uA at ff against 1.5 uA, since the macro wakes
+  briefly before that bench's power-down, VBOT entered it at its working level and the ladder recharged through
+  its top switch's leakage during the bench's window. A PMOS now holds VBOT at VDD in power-down, so the ladder
+  settles within about 0.3 us of entry and every wake-up starts from VDD. The wake bench then gave 155.8 ns at ss
+  and 85 C and 159.7 ns at ss, and the retention bench 1.4138 uA. A longer run of its deck with every cell at one
+  read 1.4268 uA 8 us into the power-down.
