@@ -87,7 +87,9 @@ Power-down and wake-up
 ----------------------
 
 PD is synchronised to CLK, and EN follows it as a level once RST_N is high. EN falls at the second CLK rise after
-PD rises and ctrl registers it at the third, so CLK must run for those three rises before it stops. With EN low,
+PD rises and ctrl registers it at the third, so CLK must run for those three rises before it stops. The retention
+current holds with CLK stopped low. A clock left running in power-down draws far more than the 1.5 uA limit at ff,
+most of it in ctrl and the sequencer. With EN low,
 ctrl holds the precharge on and every wordline and STB low, the buffer's bias and the ladder's top switch turn off,
 the buffer holds VBOT at VDD, and the read gates of the timing bitline fall. A write under way when PD rises still
 completes.
@@ -112,6 +114,8 @@ calls it (per-corner values in build/signoff/finmac/spec/table.md); "sim" is one
 at that corner. The column is the extracted layout in every bench that holds it, and the rest is schematic.
 
 .. include:: datasheet_results.rst
+
+Active power is taken with a MAC in every cycle. A write in every cycle draws more than 600 uW at tt.
 
 Write margin
 ------------

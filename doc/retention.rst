@@ -1,10 +1,11 @@
 Retention current
 =================
 
-In power-down the array keeps VDD, and every block around it is either gated or left with no channel under a gate
-at VDD. The specification's limit is 1.5 uA at ff, 1.32 V, 85 C. At that corner the kit's thin-oxide NMOS leaks
-through its gate wherever a channel sits under a gate at VDD, and off-current rises with channel length up to about
-0.5 um, so the usual long-device remedies do not apply.
+In power-down the array keeps VDD, and every block around it is either gated or left with no channel under a gate at
+VDD. The specification's limit is 1.5 uA at ff, 1.32 V, 85 C, and the figure holds with CLK stopped low. A clock left
+running in power-down draws far more than the limit at ff, most of it in ctrl and the sequencer. At that corner the
+kit's thin-oxide NMOS leaks through its gate wherever a channel sits under a gate at VDD, and off-current rises with
+channel length up to about 0.5 um, so the usual long-device remedies do not apply.
 
 How the current is measured
 ---------------------------

@@ -5,7 +5,8 @@ activated rows on each decoupled read bitline (RBL) into one of eight analog MAC
 read one column of each half of the array at 50 MHz. Writes use a negative-bitline (NBL) assist. The macro has a
 power-down with retention and a wake-up sequencer that raises READY once the reference ladder has settled. In
 power-down each column's read ground rises to VDD and the wordline drivers and converters lose their supply, so the
-macro draws under 1.5 uA at ff, 85 C (doc/retention.rst). Circuits are hand-written SPICE on sg13_lv MOS, rppd and
+macro draws under 1.5 uA at ff, 85 C with CLK stopped low (doc/retention.rst). A clock left running in power-down
+draws far more than the 1.5 uA limit at ff. Circuits are hand-written SPICE on sg13_lv MOS, rppd and
 cap_cmim, for 1.08 V to 1.32 V and -40 C to 85 C. The column is drawn (KLayout, with the kit's PCells) and simulated
 as Magic's extraction; the rest is schematic.
 
@@ -71,6 +72,8 @@ Run: CI, bash .ci/run on a clean clone of commit f07bb62 (later commits change d
 | Code errors for MAC 0 to 7 after trim at typical (extracted column, schematic converters) | at most 0 | 0 at tt | met on the schematic |
 
 <!-- end of results -->
+
+Active power is taken with a MAC in every cycle. A write in every cycle draws more than 600 uW at tt.
 
 More figures, each with the run that made it:
 
