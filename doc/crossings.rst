@@ -49,22 +49,37 @@ once the pairings are broken.
      - wcs
      - ``signoff sim tools/crossings.toml BENCH --corner ff_wcs --samples 0``
 
-BENCH is write, nbl, comparator, buffer or mac. The kit's bcs passives are 10 % low (rppd 234 Ohm/sq, MIM
+BENCH is write, nbl, comparator, buffer, mac or wake. The kit's bcs passives are 10 % low (rppd 234 Ohm/sq, MIM
 0.9 of typical) and wcs 10 % high. Note that ``--at`` takes one name at a time, so supply and temperature need one
 flag each. The signoff corners fix the passives to the MOS corner, so crossings d and e need a configuration of
 their own, tools/crossings.toml, which stays outside signoff/ because ``make signoff`` runs every configuration
 there.
 
+Crossing a is also a row of signoff/finmac.toml: the wake bench runs in CI at ss with the temperature at 85 C and
+is held to the wake-up limit there.
+
+Benches run
+-----------
+
+At each of the five crossings the write, nbl, comparator, buffer, mac and wake benches ran once, by the command of
+its row with those six names as BENCH. No other bench ran there. The trim, whole, retention and model benches were
+not run at any crossing, so the rows that they judge (codes after trim, the whole circuit's codes, active power,
+retention current and the model's rows) are claimed at the five sign-off corners only. The logic and flow benches
+have no corner.
+
 Results
 -------
 
-Every figure below is from the schematic, on the nominal sample (no mismatch), one run per crossing, made by the
-command of its column in the table above. The column was simulated as its schematic with estimated wire loads,
-as before it was drawn, so the extracted column is not covered here and ``--schematic`` alone will not give the
-same figures now. The ss and ff columns repeat the same benches at the sign-off corners for comparison. Their
-write and comparator figures come from ``signoff sim signoff/finmac.toml write comparator --corner tt,ss,ff
---samples 0`` and the rest from the last full ``signoff run`` on the same circuits. Where a bench prints a figure
-twice (one per written polarity, or the two passes of MAC 0 to 7), the worse one is given.
+Every figure below is from one run per bench and crossing on the nominal sample (no mismatch), on the circuit of
+commit 36321b0 (the circuit as it stands): the extracted column in every bench that holds it, and schematic
+converters, reference and ctrl. The ss and
+ff columns are the same six benches at the sign-off corners, from ``signoff sim signoff/finmac.toml write nbl
+comparator buffer mac --corner ss,ff --samples 0`` and ``signoff sim signoff/finmac.toml wake --corner ss,ff
+--samples 0``. Where a bench prints a figure twice (one per written polarity, the two passes of MAC 0 to 7, or the
+wake bench's two releases), the worse one is given. At c and e the wake run outlasted signoff's time-out on a
+machine that a dozen simulations shared, so those two figures come from the deck that signoff wrote for the run,
+run by ngspice directly (23 CPU-minutes each) and read by the bench's own settling measurement with the bench's
+arguments.
 
 .. list-table::
    :header-rows: 1
@@ -89,166 +104,139 @@ twice (one per written polarity, or the two passes of MAC 0 to 7), the worse one
      - 0, 0
    * - write: flip_ns (slower cell)
      - within WWL
-     - 0.226
-     - 0.164
-     - 0.097
-     - 0.214
-     - 0.101
-     - 0.210
-     - 0.117
+     - 0.429
+     - 0.355
+     - 0.216
+     - 0.515
+     - 0.171
+     - 0.407
+     - 0.255
    * - write: wwl_ns
      - 2 ns in the write row
      - 1.97
      - 1.09
      - 0.82
      - 1.73
-     - 1.07
-     - 2.05
-     - 0.86
+     - 1.08
+     - 2.06
+     - 0.87
    * - nbl: undershoot_mv (least negative)
      - -250 to -100
-     - -160.1
-     - -141.1
-     - -177.0
-     - -138.0
-     - -202.4
-     - -159.9
-     - -174.7
+     - -135.4
+     - -116.2
+     - -152.8
+     - -117.5
+     - -176.9
+     - -134.7
+     - -151.1
    * - nbl: undershoot_mv (most negative)
      - -250 to -100
-     - -167.1
-     - -150.5
-     - -184.8
-     - -143.8
-     - -209.9
-     - -164.9
-     - -184.4
+     - -140.1
+     - -123.3
+     - -154.6
+     - -122.0
+     - -177.5
+     - -139.0
+     - -153.9
    * - nbl: ngnd_to_bst_ps
      - 150 to 200 planned
-     - 339
-     - 176
-     - 117
-     - 304
-     - 143
-     - 346
-     - 125
+     - 334
+     - 174
+     - 116
+     - 300
+     - 141
+     - 342
+     - 123
    * - comparator: decision_ns at 5 mV
      - 0.5 budget
-     - 0.575
-     - 0.453
-     - 0.256
-     - 0.567
-     - 0.324
-     - 0.576
-     - 0.327
-   * - comparator: kick_mv
-     - 2 budget
-     - -2.94
-     - -1.23
-     - 0.45
-     - -2.85
-     - 0.39
-     - -2.08
-     - -0.99
+     - 0.556
+     - 0.446
+     - 0.251
+     - 0.569
+     - 0.321
+     - 0.565
+     - 0.323
+   * - comparator: kick_mv / memory_mv
+     - 2 budget (kick)
+     - -1.90 / -1.20
+     - 0.38 / -1.21
+     - 1.58 / -3.19
+     - -1.82 / -0.60
+     - 1.21 / -6.86
+     - -1.13 / -1.07
+     - 1.06 / -4.68
    * - comparator: offset_mv (nominal)
      - sigma 5 budget
      - 0.05
      - 1.05
      - 1.05
-     - -0.94
+     - 0.05
      - 1.05
      - 0.05
      - 1.05
-   * - comparator: memory_mv
-     -
-     - 0.45
-     - 0.55
-     - 0.53
-     - 0.62
-     - -1.24
-     - 0.55
-     - -0.03
    * - comparator: tail_mv at the lowest tap
      - 100 (tail headroom)
-     - 316
-     - 381
-     - 414
-     - 240
-     - 496
-     - 246
-     - 490
+     - 333
+     - 401
+     - 429
+     - 252
+     - 517
+     - 258
+     - 512
+   * - comparator: input capacitance, fF
+     - about 10 fF of variation wanted
+     - 57.8 to 75.5
+     - 69.8 to 80.0
+     - 61.4 to 81.0
+     - 54.6 to 76.3
+     - 72.8 to 115.3
+     - 54.4 to 76.2
+     - 72.1 to 104.7
    * - buffer: phase_margin_deg
      - 45 (60 planned)
-     - 70.1
-     - 64.5
-     - 68.7
-     - 68.6
-     - 69.2
-     - 74.0
-     - 63.9
+     - 70.5
+     - 65.0
+     - 68.9
+     - 68.9
+     - 69.5
+     - 74.4
+     - 64.2
    * - buffer: unity-gain frequency, MHz
      -
-     - 9.0
-     - 13.7
-     - 28.2
-     - 19.0
-     - 13.0
-     - 14.1
-     - 17.3
-   * - buffer: dc_gain_db
-     -
-     - 50.3
-     - 49.2
-     - 55.9
-     - 54.5
-     - 51.0
-     - 54.9
-     - 50.6
-   * - buffer: tail_v
-     - 0.1 (tail headroom)
-     - 0.355
-     - 0.413
-     - 0.449
-     - 0.269
-     - 0.531
-     - 0.274
-     - 0.523
+     - 9.1
+     - 13.8
+     - 28.5
+     - 19.2
+     - 13.1
+     - 14.3
+     - 17.4
+   * - buffer: dc_gain_db / tail_v
+     - tail 0.1 (headroom)
+     - 50.3 / 0.355
+     - 49.2 / 0.413
+     - 55.9 / 0.449
+     - 54.5 / 0.269
+     - 51.0 / 0.531
+     - 54.9 / 0.274
+     - 50.7 / 0.523
    * - mac: min_spacing_mv
      - 50
-     - 68.04
-     - 66.55
-     - 88.86
-     - 69.72
-     - 77.62
-     - 68.13
-     - 79.11
+     - 62.99
+     - 61.28
+     - 82.09
+     - 65.28
+     - 67.18
+     - 64.18
+     - 68.26
    * - mac: cycle_ns
      - 20
-     - 12.05
-     - 11.29
-     - 10.82
-     - 12.04
-     - 10.90
-     - 12.04
-     - 10.91
-   * - mac: min_margin_mv (level to nearest tap)
-     -
-     - 18.81
-     - 3.80
-     - 21.36
-     - 19.92
-     - 0.85
-     - 18.60
-     - 0.72
-   * - mac: replica_error_mv
-     - a quarter step
-     - 14.79
-     - -0.47
-     - 15.74
-     - 13.95
-     - -5.08
-     - 14.68
-     - -4.05
+     - 12.246
+     - 11.436
+     - 10.905
+     - 12.217
+     - 11.000
+     - 12.207
+     - 11.006
    * - mac: code errors, MAC 0 to 7 twice
      - 0
      - 0
@@ -258,150 +246,113 @@ twice (one per written polarity, or the two passes of MAC 0 to 7), the worse one
      - 0
      - 0
      - 0
-   * - mac: kick_input_mv
+   * - mac: min_margin_mv (level to nearest tap, before trim)
+     -
+     - 25.87
+     - 15.52
+     - 35.54
+     - 24.95
+     - 15.38
+     - 23.75
+     - 14.73
+   * - mac: replica_error_mv
+     - a quarter step
+     - -1.81
+     - -15.41
+     - -4.45
+     - -0.67
+     - -21.25
+     - 0.61
+     - -21.93
+   * - mac: kick_input_mv / pedestal_mv
      - 2 budget
-     - -12.7
-     - -10.2
-     - -6.0
-     - -13.6
-     - -7.7
-     - -12.3
-     - -8.5
+     - -10.6 / 11.0
+     - -10.2 / 7.0
+     - -6.8 / 7.3
+     - -11.0 / 12.2
+     - -8.6 / 7.9
+     - -9.9 / 13.4
+     - -10.1 / 7.1
    * - mac: last step over first step
      - 0.9 budget
-     - 0.95
-     - 0.97
      - 0.93
-     - 0.855
-     - 0.98
+     - 1.01
+     - 0.99
      - 0.86
-     - 0.98
+     - 1.09
+     - 0.86
+     - 1.09
    * - mac: level 7, V
      -
-     - 0.580
      - 0.606
-     - 0.661
-     - 0.518
-     - 0.761
-     - 0.534
-     - 0.752
+     - 0.631
+     - 0.701
+     - 0.550
+     - 0.791
+     - 0.563
+     - 0.785
+   * - wake: settle_ns
+     - 200
+     - 155.8
+     - 125.3
+     - 129.9
+     - 148.0
+     - 143.5
+     - 159.7
+     - 128.4
+   * - wake: data_errors / lowest_one_vdd
+     - 0 / 0.8
+     - 0 / 0.893
+     - 0 / 0.874
+     - 0 / 0.880
+     - 0 / 0.892
+     - 0 / 0.888
+     - 0 / 0.910
+     - 0 / 0.872
 
 Findings
 --------
 
-No block stops working at a crossing, and every locked row holds there: no write failure or upset, undershoot
-between -138.0 and -209.9 mV, smallest step 66.55 mV or more, cycle 12.05 ns or less, phase margin 64.5 degrees
-or more, and no code error. The misses below are against budgets of the plan, not against rows, and each of them
-is already seen at ss or ff, where the crossing makes it somewhat better or worse.
+No block stops working at a crossing, and every row that the six benches judge holds at all five: no write
+failure or upset, undershoot between -116.2 and -177.5 mV, smallest step 61.28 mV or more, cycle 12.246 ns or less,
+phase margin 65.0 degrees or more, no code error in the mac slice, the ladder within 10 mV of its level 155.8 ns
+or less after the release, and no retained bit lost.
 
-Tap margin at fast and hot (b and e)
-  MAC 1 lies only 3.80 mV (b) and 0.85 mV (e) below tap 1, against 0.72 mV at ff, while at a, c and d the
-  smallest margin is 18.81 mV or more. No row conducts at MAC 0, so the drop from the released converter input to
-  MAC 0 is the trimdac's shift at the default code. With ff transistors at 85 C it is 2.0 to 6.5 mV (b, e and
-  ff), against 18 to 31 mV at a, c, d and ss. MAC 0 then stays 1 to 6 mV above VDD, because the precharge
-  pedestal (7.7 to 8.8 mV) is hardly taken back, while the ladder hangs from VDD, so the upper levels crowd their
-  taps. This is the trim step that is already half its size at tt, shrinking further when fast devices run hot.
-  Why it depends on temperature this strongly has not been probed yet. With mismatch, margins this small will
-  give code errors at the default code. The trim search was not run at the crossings.
+The wake-up starts from VBOT at VDD at every crossing, since the buffer holds it there in power-down and takes it
+to its working level in the first nanoseconds of the wake-up. The ladder settles in 155.8 ns at a, against 159.7 ns
+at ss, so slow transistors set the wake-up whatever the temperature.
 
-Comparator speed and kick at slow crossings (a and d)
-  The latch decides in 0.575 ns (a) and 0.567 ns (d) against the 0.5 ns budget, the same as at ss (0.576 ns), so
-  the slow transistors set it whatever the temperature or passives. The kick is larger at a and d (-2.94 and
-  -2.85 mV) than at ss (-2.08 mV) at the same decision time. Its cause has not been probed. Both figures stand
-  with the comparator budgets already listed.
+The misses below are against budgets of the plan, not against rows. Each is already seen at ss or ff and stands
+in signoff/pending.
+
+Replica error at fast and hot (b and e)
+  VBOT sits 15.4 mV (b) and 21.3 mV (e) below the untrimmed level 7, as at ff (21.9 mV), so the smallest margin of
+  a level to a tap before trim is about 15 mV there, against 24 mV or more at a, c and d. The trim search takes
+  it up. It stands under the replica offset in signoff/pending.
+
+Comparator speed and memory (a, d and e)
+  The latch decides in 0.556 ns (a) and 0.569 ns (d) against the 0.5 ns budget, as at ss (0.565 ns), so the slow
+  transistors set it whatever the temperature or passives. At e the cycle-to-cycle memory is 6.9 mV, since the
+  38 kOhm loads with wcs passives settle more slowly after a low cycle. Both stand under the comparator budgets.
 
 Bow at the bottom of the range (d)
-  With low passives the slow slice swings further (first step 81.5 mV, 79.2 mV at ss), so level 7 falls to
-  0.518 V (0.48 of VDD, 0.534 V at ss) and the last step is 0.855 of the first (budget 0.9, 0.86 at ss). The cause
-  is read as the mux's time constant rising at the bottom of its range at ss, a range that the lower level reaches
-  further into.
+  With low passives the slow slice swings further, so level 7 falls to 0.550 V and the last step is 0.86 of the
+  first, as at ss (budget 0.9). The cause is read as the mux's time constant rising at the bottom of its range at
+  ss, which stands under the mux's bottom of range.
 
-Wordline width
-  ctrl's write pulse follows the passives and the supply. It reaches 2 ns only at ss with wcs passives (2.05 ns)
-  and comes out at 1.73 ns at d and 1.97 ns at a. The write row asks for a 2 ns pulse at ss, 1.08 V, -40 C, where it
-  is met. At every crossing the cell flips within a sixth of the pulse.
+Wordline width and NGND to BST
+  ctrl's write pulse follows the passives and the supply. It reaches 2 ns only at ss with wcs passives (2.06 ns)
+  and comes out at 1.73 ns at d and 1.97 ns at a, where the cell flips within 0.52 ns. BST follows NGND by 334 ps
+  (a) and 300 ps (d), as at ss (342 ps), against the planned 150 to 200 ps.
 
-NGND to BST
-  BST follows NGND by 339 ps (a) and 304 ps (d) against the planned 150 to 200 ps, as at ss (346 ps). The
-  undershoot row still holds at every crossing, from -138.0 mV (d, the smallest boost capacitor) to -209.9 mV
-  (e, the largest).
-
-Converter-input kick in the slice
-  The mac bench's kick at the decision instant is -6.0 to -13.6 mV against the 2 mV budget, in line with the
-  sign-off corners (-8.5 to -12.3 mV), so it is no effect of the crossings.
+Converter-input kick and input capacitance
+  The mac slice's kick at the decision instant is -6.8 to -11.0 mV against the 2 mV budget, in line with ss and ff,
+  and the preamps' input capacitance varies by 18 to 43 fF over the input range, most at e. Both are already
+  listed, and neither is an effect of the crossings.
 
 Run cost
 --------
 
-With one ngspice thread, the write, nbl, comparator and buffer benches together took 68 to 85 s of wall time at
-each crossing (write alone 11 to 13 s), and mac 482 to 558 s. The five crossings took about 50 minutes of one core.
-
-On the circuit as it stands now
--------------------------------
-
-After the runs above the preamp tail went from 8 uA to 5 uA, the ladder's top segment was graded, the timing
-bitline's read gates were tied to ENA and the column was drawn. The mac slice and the comparator bench ran again
-at the five crossings, with the extracted column and the same commands (``signoff sim ... mac comparator``). Every
-row still holds, and the hot fast crossings no longer leave a level next to a tap.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - a
-     - b
-     - c
-     - d
-     - e
-   * - mac min_spacing_mv
-     - 67.88
-     - 63.92
-     - 86.14
-     - 69.72
-     - 71.08
-   * - mac cycle_ns
-     - 12.023
-     - 11.264
-     - 10.812
-     - 12.026
-     - 10.885
-   * - mac min_margin_mv (before trim)
-     - 17.46
-     - 25.24
-     - 24.00
-     - 16.17
-     - 26.79
-   * - mac replica_error_mv
-     - 16.28
-     - 2.35
-     - 19.81
-     - 17.07
-     - -0.43
-   * - mac kick_input_mv / pedestal_mv
-     - -10.9 / 11.0
-     - -8.8 / 6.9
-     - -4.4 / 7.2
-     - -11.6 / 12.0
-     - -6.2 / 7.8
-   * - comparator decision_ns
-     - 0.555
-     - 0.443
-     - 0.251
-     - 0.569
-     - 0.321
-   * - comparator kick_mv / memory_mv
-     - -1.90 / -1.23
-     - 0.38 / -1.23
-     - 1.58 / -3.22
-     - -1.81 / -0.59
-     - 1.21 / -6.97
-   * - comparator input capacitance (fF)
-     - 57.9 to 75.6
-     - 69.9 to 80.8
-     - 61.8 to 81.1
-     - 54.7 to 76.4
-     - 73.0 to 117.0
-
-Two budgets are still missed. The comparator decides in 0.555 and 0.569 ns at the slow crossings (budget 0.5 ns),
-and at e its cycle-to-cycle memory grew to 7.0 mV, since the 38 kOhm loads with wcs passives settle more slowly
-after a low cycle. Both stand in signoff/pending under the comparator budgets.
+With one ngspice thread per run and about a dozen simulations sharing eight cores, the mac bench took 19 to 21
+minutes of wall time at each crossing and the wake bench 26 to 30, while write, nbl, comparator and buffer together
+took about 2.5 minutes.

@@ -84,7 +84,7 @@ More figures, each with the run that made it:
 | NBL undershoot on the column alone | -162.7 to -129.8 mV (worst at sf) | signoff/column.toml, five corners, extracted, before NGND was gated in power-down |
 | sequencer | 0 failures in Icarus and Verilator, 0 unknown outputs after reset | CI, logic bench |
 | sequencer flow | routed with 0 violations; setup slack 4.428 ns, hold slack 0.129 ns (slow and fast, 5 % derate) | CI, flow bench |
-| crossings of the ranges | every row met at the five crossings | doc/crossings.rst, schematic converters, extracted column |
+| crossings of the ranges | every row of the write, nbl, comparator, buffer, mac and wake benches met at the five crossings; the other benches were not run there | doc/crossings.rst, one nominal run of each bench at each crossing, extracted column |
 | write against supply, boost on and off | 0 failures from 1.0 V to 1.32 V at ss; the cell flips 0.10 to 0.31 ns after WWL rises, before the boost | doc/write_sweep.rst, schematic column |
 
 ## Use
