@@ -536,3 +536,15 @@ Buffer: wake-up past 200 ns at slow transistors and 85 C
   settles within about 0.3 us of entry and every wake-up starts from VDD. The wake bench then gave 155.8 ns at ss
   and 85 C and 159.7 ns at ss, and the retention bench 1.4138 uA. A longer run of its deck with every cell at one
   read 1.4268 uA 8 us into the power-down.
+
+Model load deck: no operating point in two mismatch samples
+  With the buffer's wake-up preset in place the model's reference deck handed the load deck a slightly different
+  VBOT, and the load deck (which holds no buffer) found no operating point at ss and at sf in mismatch sample 2.
+  Newton, gmin and source stepping failed, and ngspice's transient operating point then stopped on a singular
+  matrix inside a ladder segment at its default 100 ns steps. Nodesets on the precharge's host driver, on the
+  flash's output keepers or on the idle bitlines, the sparse solver and up to 5,000 Newton iterations each moved the
+  failure to another sample. The deck now runs the transient operating point at 10 ns steps over the default
+  10 us. It then converges in all fifteen runs of the five corners. In a sample where the default steps had
+  converged (sf, sample 1) the idle bitlines, the hold node and the converter input land within 1 uV of the
+  default's point, the column's capacitance at level 7 moves by 0.01 fF and the model's code errors of that sample
+  by 0.02 percentage points.

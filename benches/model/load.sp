@@ -87,6 +87,10 @@ XREPLICA PREB 0 0 VBN VDD VDD 0 VH VDD 0 replica
 
 .control
 set num_threads=1
+* In two mismatch samples (ss and sf) Newton, gmin and source stepping all failed, and ngspice's transient
+* operating point then stopped on a singular matrix at its default 100 ns steps. With 10 ns steps over the
+* default 10 us it converges, and where the default steps converged it gives the same point within 1 uV.
+optran 1 1 1 10n 10u 0
 * stair k (0 = top) holds from 100 ns k + 10 ns; its last period, from 100 ns k + 50 ns, is read
 tran 0.1n 900n 0 0.5n
 let w = 2 * pi * 20e6
